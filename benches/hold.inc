@@ -1,0 +1,41 @@
+.include spice/hamsa.spice
+.param vdd=1.2 vddio=3.3 code=16 cdm=1
+
+* supplies, references and static phases of hold
+vdd vdd 0 {vdd}
+vcm vcm 0 0.6
+ibias 0 ibias 10u
+rbias ibias 0 1meg
+vphi1 phi1h 0 0
+vphi2 phi2h 0 {vddio}
+vphi1a phi1a_b 0 0
+vinp vinp 0 0.6
+vinn vinn 0 0.6
+vt0 trim0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+
+xdut vdd 0 vinp vinn voutp voutn vcm ibias trim0 trim1 trim2 trim3 trim4
++ phi1h phi2h phi1a_b ota_outp ota_outn topp topn cmfb gp gn hamsa_core
+cloadp voutp 0 1p
+cloadn voutn 0 1p
+
+* probe: voltage and current injection between the ota outputs and the rest of the loop
+vprobep voutp ota_outp dc 0 ac 0.5 0
+vproben voutn ota_outn dc 0 ac 0.5 {180*cdm}
+iprobep 0 voutp dc 0 ac 0 0
+iproben 0 voutn dc 0 ac 0 {180*cdm}
+
+* fixtures: hold the charge-held nodes at their levels at dc only
+* the top plates follow the differential output only; their common mode stays at vcmi, since
+* a fixture that also passed the output common mode would let the operating point latch low
+btopp ftopp 0 v=v(xdut.vcmi)+0.5*(v(voutp)-v(voutn))
+rtopp topp ftopp 1e8 noisy=0
+btopn ftopn 0 v=v(xdut.vcmi)-0.5*(v(voutp)-v(voutn))
+rtopn topn ftopn 1e8 noisy=0
+bcmfb fcmfb 0 v=0.5*(v(voutp)+v(voutn))-v(vcm)+v(xdut.vbcm)
+rcmfb cmfb fcmfb 1e8 noisy=0
+rgp gp xdut.vbl 1e7 noisy=0
+rgn gn xdut.vbl 1e7 noisy=0

@@ -1,0 +1,330 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {fvf, inp side} 0 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=Mfp l=0.4u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=xp}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=inp}
+C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=yp}
+C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
+T {half the input device: same density, so the quad runs at twice the follower current} 40 -360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mbp l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=yp}
+C {lab_pin.sym} -20 0 0 0 {name=l6 lab=vbn}
+C {lab_pin.sym} 20 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
+T {2.5 bias units, about 30 uA} 40 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mcp l=0.3u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -630 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} -20 -600 0 0 {name=l10 lab=yp}
+C {lab_pin.sym} 20 -570 0 0 {name=l11 lab=xp}
+C {lab_pin.sym} 20 -600 0 0 {name=l12 lab=vdd}
+T {feeds follower and two input devices, 0.2 V vsd at 170 uA} 40 -660 0 0 0.15 0.15 {}
+T {fvf, inn side} 400 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=Mfn l=0.4u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 0 {name=l13 lab=xn}
+C {lab_pin.sym} 380 -300 0 0 {name=l14 lab=inn}
+C {lab_pin.sym} 420 -270 0 0 {name=l15 lab=yn}
+C {lab_pin.sym} 420 -300 0 0 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Mbn l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=yn}
+C {lab_pin.sym} 380 0 0 0 {name=l18 lab=vbn}
+C {lab_pin.sym} 420 30 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 420 0 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=Mcn l=0.3u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -630 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 380 -600 0 0 {name=l22 lab=yn}
+C {lab_pin.sym} 420 -570 0 0 {name=l23 lab=xn}
+C {lab_pin.sym} 420 -600 0 0 {name=l24 lab=vdd}
+T {class-ab input quad, common centroid; inp devices sit on the inn follower} 800 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M4a l=0.4u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -330 0 0 {name=l25 lab=xn}
+C {lab_pin.sym} 780 -300 0 0 {name=l26 lab=inp}
+C {lab_pin.sym} 820 -270 0 0 {name=l27 lab=da}
+C {lab_pin.sym} 820 -300 0 0 {name=l28 lab=vdd}
+T {9.6 um2 a device keeps the top-plate load inside the Cp budget} 840 -360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M4b l=0.4u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -330 0 0 {name=l29 lab=xn}
+C {lab_pin.sym} 1180 -300 0 0 {name=l30 lab=inp}
+C {lab_pin.sym} 1220 -270 0 0 {name=l31 lab=foldp}
+C {lab_pin.sym} 1220 -300 0 0 {name=l32 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M4c l=0.4u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -330 0 0 {name=l33 lab=xp}
+C {lab_pin.sym} 1580 -300 0 0 {name=l34 lab=inn}
+C {lab_pin.sym} 1620 -270 0 0 {name=l35 lab=dc}
+C {lab_pin.sym} 1620 -300 0 0 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M4d l=0.4u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -330 0 0 {name=l37 lab=xp}
+C {lab_pin.sym} 1980 -300 0 0 {name=l38 lab=inn}
+C {lab_pin.sym} 2020 -270 0 0 {name=l39 lab=foldn}
+C {lab_pin.sym} 2020 -300 0 0 {name=l40 lab=vdd}
+T {recycling mirrors 2:1, diode held at the folding-node vds by M23} 800 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M23a l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l41 lab=da}
+C {lab_pin.sym} 780 0 0 0 {name=l42 lab=vbnc}
+C {lab_pin.sym} 820 30 0 0 {name=l43 lab=ga}
+C {lab_pin.sym} 820 0 0 0 {name=l44 lab=vss}
+T {half of M5, equal current} 840 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M24a l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l45 lab=ga}
+C {lab_pin.sym} 780 300 0 0 {name=l46 lab=da}
+C {lab_pin.sym} 820 330 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 820 300 0 0 {name=l48 lab=vss}
+T {l 0.5u: mirror pole above 1 GHz} 840 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M24b l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 0 {name=l49 lab=foldn}
+C {lab_pin.sym} 1180 300 0 0 {name=l50 lab=da}
+C {lab_pin.sym} 1220 330 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 1220 300 0 0 {name=l52 lab=vss}
+T {k = 2} 1240 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M23c l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l53 lab=dc}
+C {lab_pin.sym} 1580 0 0 0 {name=l54 lab=vbnc}
+C {lab_pin.sym} 1620 30 0 0 {name=l55 lab=gc}
+C {lab_pin.sym} 1620 0 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M24c l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 0 {name=l57 lab=gc}
+C {lab_pin.sym} 1580 300 0 0 {name=l58 lab=dc}
+C {lab_pin.sym} 1620 330 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 1620 300 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=M24d l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 0 {name=l61 lab=foldp}
+C {lab_pin.sym} 1980 300 0 0 {name=l62 lab=dc}
+C {lab_pin.sym} 2020 330 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 2020 300 0 0 {name=l64 lab=vss}
+T {folding cascodes} 2400 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M5 l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l65 lab=o1p}
+C {lab_pin.sym} 2380 0 0 0 {name=l66 lab=vbnc}
+C {lab_pin.sym} 2420 30 0 0 {name=l67 lab=foldp}
+C {lab_pin.sym} 2420 0 0 0 {name=l68 lab=vss}
+T {low vgs keeps the folding node near 0.25 V} 2440 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=M6 l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 0 {name=l69 lab=o1n}
+C {lab_pin.sym} 2780 0 0 0 {name=l70 lab=vbnc}
+C {lab_pin.sym} 2820 30 0 0 {name=l71 lab=foldn}
+C {lab_pin.sym} 2820 0 0 0 {name=l72 lab=vss}
+T {pmos cascodes and quasi-floating loads} 2400 -720 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=M7 l=0.3u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -330 0 0 {name=l73 lab=sp}
+C {lab_pin.sym} 2380 -300 0 0 {name=l74 lab=vbpc}
+C {lab_pin.sym} 2420 -270 0 0 {name=l75 lab=o1p}
+C {lab_pin.sym} 2420 -300 0 0 {name=l76 lab=vdd}
+T {wide: 0.2 V vsd left to the load at 1.08 V} 2440 -360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -300 0 0 {name=M8 l=0.3u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -330 0 0 {name=l77 lab=sn}
+C {lab_pin.sym} 2780 -300 0 0 {name=l78 lab=vbpc}
+C {lab_pin.sym} 2820 -270 0 0 {name=l79 lab=o1n}
+C {lab_pin.sym} 2820 -300 0 0 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=M9 l=0.8u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -630 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 2380 -600 0 0 {name=l82 lab=gp}
+C {lab_pin.sym} 2420 -570 0 0 {name=l83 lab=sp}
+C {lab_pin.sym} 2420 -600 0 0 {name=l84 lab=vdd}
+T {6x the vbl replica: the quad current less half the trim dac, so the common-mode loop idles balanced} 2440 -660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=M10 l=0.8u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -630 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 2780 -600 0 0 {name=l86 lab=gn}
+C {lab_pin.sym} 2820 -570 0 0 {name=l87 lab=sn}
+C {lab_pin.sym} 2820 -600 0 0 {name=l88 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 3200 -600 0 0 {name=Cgp model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 -630 0 0 {name=l89 lab=gp}
+C {lab_pin.sym} 3200 -570 0 0 {name=l90 lab=yn}
+T {0.22 pF from the opposite fvf gate node: the load copies its current swing but not the input common mode} 3220 -660 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 -600 0 0 {name=Cgn model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 -630 0 0 {name=l91 lab=gn}
+C {lab_pin.sym} 3500 -570 0 0 {name=l92 lab=yp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -300 0 0 {name=Mrp l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -330 0 0 {name=l93 lab=gp}
+C {lab_pin.sym} 3180 -300 0 0 {name=l94 lab=phi1h}
+C {lab_pin.sym} 3220 -270 0 0 {name=l95 lab=vbl}
+C {lab_pin.sym} 3220 -300 0 0 {name=l96 lab=vss}
+T {refresh in phi1; small, its charge lands on 0.4 pF} 3240 -360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -300 0 0 {name=Mrn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -330 0 0 {name=l97 lab=gn}
+C {lab_pin.sym} 3480 -300 0 0 {name=l98 lab=phi1h}
+C {lab_pin.sym} 3520 -270 0 0 {name=l99 lab=vbl}
+C {lab_pin.sym} 3520 -300 0 0 {name=l100 lab=vss}
+T {first-stage common-mode loop: o1 common mode follows cmfb} 0 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Ms1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l101 lab=cs}
+C {lab_pin.sym} -20 1000 0 0 {name=l102 lab=o1p}
+C {lab_pin.sym} 20 1030 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 20 1000 0 0 {name=l104 lab=vss}
+T {1/30 of M11, matched to Mr1 and Mr2} 40 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=Ms2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 0 {name=l105 lab=cs}
+C {lab_pin.sym} 380 1000 0 0 {name=l106 lab=o1n}
+C {lab_pin.sym} 420 1030 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 420 1000 0 0 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=Mpd l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 670 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} -20 700 0 0 {name=l110 lab=cs}
+C {lab_pin.sym} 20 730 0 0 {name=l111 lab=cs}
+C {lab_pin.sym} 20 700 0 0 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=Mpm l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 670 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 380 700 0 0 {name=l114 lab=cs}
+C {lab_pin.sym} 420 730 0 0 {name=l115 lab=cn}
+C {lab_pin.sym} 420 700 0 0 {name=l116 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=Mnd l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=l117 lab=cn}
+C {lab_pin.sym} 780 1000 0 0 {name=l118 lab=cn}
+C {lab_pin.sym} 820 1030 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 820 1000 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=Mkp l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 0 {name=l121 lab=foldp}
+C {lab_pin.sym} 1180 1000 0 0 {name=l122 lab=cn}
+C {lab_pin.sym} 1220 1030 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 1220 1000 0 0 {name=l124 lab=vss}
+T {each sink and source carries twice one sense device's current} 1240 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Mkn l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 0 {name=l125 lab=foldn}
+C {lab_pin.sym} 1580 1000 0 0 {name=l126 lab=cn}
+C {lab_pin.sym} 1620 1030 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 1620 1000 0 0 {name=l128 lab=vss}
+T {second stage and miller compensation} 2400 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=M11 l=0.3u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 0 {name=l129 lab=outp}
+C {lab_pin.sym} 2380 1000 0 0 {name=l130 lab=o1p}
+C {lab_pin.sym} 2420 1030 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 2420 1000 0 0 {name=l132 lab=vss}
+T {0.5 mA near 0.45 V gate} 2440 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=M12 l=0.3u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 970 0 0 {name=l133 lab=outn}
+C {lab_pin.sym} 2780 1000 0 0 {name=l134 lab=o1n}
+C {lab_pin.sym} 2820 1030 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 2820 1000 0 0 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 700 0 0 {name=M13 l=0.3u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 670 0 0 {name=l137 lab=vdd}
+C {lab_pin.sym} 2380 700 0 0 {name=l138 lab=vbp2}
+C {lab_pin.sym} 2420 730 0 0 {name=l139 lab=outp}
+C {lab_pin.sym} 2420 700 0 0 {name=l140 lab=vdd}
+T {40x the vbp2 replica; slew current for cl plus cc} 2440 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 700 0 0 {name=M14 l=0.3u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 670 0 0 {name=l141 lab=vdd}
+C {lab_pin.sym} 2780 700 0 0 {name=l142 lab=vbp2}
+C {lab_pin.sym} 2820 730 0 0 {name=l143 lab=outn}
+C {lab_pin.sym} 2820 700 0 0 {name=l144 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 3200 800 0 0 {name=Ccp model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 770 0 0 {name=l145 lab=o1p}
+C {lab_pin.sym} 3200 830 0 0 {name=l146 lab=mp}
+T {2.4 pF puts the hold-loop crossover near 210 MHz at typical} 3220 740 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3200 1000 0 0 {name=Rzp w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3200 970 0 0 {name=l147 lab=mp}
+C {lab_pin.sym} 3200 1030 0 0 {name=l148 lab=outp}
+T {about 1/gm of M11: zero pushed out past the second pole} 3220 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 800 0 0 {name=Ccn model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 770 0 0 {name=l149 lab=o1n}
+C {lab_pin.sym} 3500 830 0 0 {name=l150 lab=mn}
+C {sg13g2_pr/rppd.sym} 3500 1000 0 0 {name=Rzn w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3500 970 0 0 {name=l151 lab=mn}
+C {lab_pin.sym} 3500 1030 0 0 {name=l152 lab=outn}
+T {wire loads} 0 1300 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 1370 0 0 {name=l153 lab=o1p}
+C {lab_pin.sym} 0 1430 0 0 {name=l154 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 1400 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 1370 0 0 {name=l155 lab=o1n}
+C {lab_pin.sym} 200 1430 0 0 {name=l156 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 1400 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 400 1370 0 0 {name=l157 lab=foldp}
+C {lab_pin.sym} 400 1430 0 0 {name=l158 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1400 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 1370 0 0 {name=l159 lab=foldn}
+C {lab_pin.sym} 600 1430 0 0 {name=l160 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 1400 0 0 {name=Cw5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 800 1370 0 0 {name=l161 lab=xp}
+C {lab_pin.sym} 800 1430 0 0 {name=l162 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 1400 0 0 {name=Cw6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1000 1370 0 0 {name=l163 lab=xn}
+C {lab_pin.sym} 1000 1430 0 0 {name=l164 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=Cw7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1200 1370 0 0 {name=l165 lab=outp}
+C {lab_pin.sym} 1200 1430 0 0 {name=l166 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 1400 0 0 {name=Cw8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1400 1370 0 0 {name=l167 lab=outn}
+C {lab_pin.sym} 1400 1430 0 0 {name=l168 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 1400 0 0 {name=Cw9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 1370 0 0 {name=l169 lab=gp}
+C {lab_pin.sym} 1600 1430 0 0 {name=l170 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 1400 0 0 {name=Cw10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1800 1370 0 0 {name=l171 lab=gn}
+C {lab_pin.sym} 1800 1430 0 0 {name=l172 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2000 1400 0 0 {name=Cw11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2000 1370 0 0 {name=l173 lab=yp}
+C {lab_pin.sym} 2000 1430 0 0 {name=l174 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2200 1400 0 0 {name=Cw12 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2200 1370 0 0 {name=l175 lab=yn}
+C {lab_pin.sym} 2200 1430 0 0 {name=l176 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 1400 0 0 {name=Cw13 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 1370 0 0 {name=l177 lab=da}
+C {lab_pin.sym} 2400 1430 0 0 {name=l178 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2600 1400 0 0 {name=Cw14 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2600 1370 0 0 {name=l179 lab=dc}
+C {lab_pin.sym} 2600 1430 0 0 {name=l180 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2800 1400 0 0 {name=Cw15 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2800 1370 0 0 {name=l181 lab=sp}
+C {lab_pin.sym} 2800 1430 0 0 {name=l182 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3000 1400 0 0 {name=Cw16 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3000 1370 0 0 {name=l183 lab=sn}
+C {lab_pin.sym} 3000 1430 0 0 {name=l184 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3200 1400 0 0 {name=Cw17 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3200 1370 0 0 {name=l185 lab=cs}
+C {lab_pin.sym} 3200 1430 0 0 {name=l186 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3400 1400 0 0 {name=Cw18 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3400 1370 0 0 {name=l187 lab=cn}
+C {lab_pin.sym} 3400 1430 0 0 {name=l188 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3600 1400 0 0 {name=Cw19 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3600 1370 0 0 {name=l189 lab=cmfb}
+C {lab_pin.sym} 3600 1430 0 0 {name=l190 lab=vss}
+C {iopin.sym} -400 -800 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -760 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -720 0 0 {name=p3 lab=inp}
+C {ipin.sym} -400 -680 0 0 {name=p4 lab=inn}
+C {opin.sym} -400 -640 0 0 {name=p5 lab=outp}
+C {opin.sym} -400 -600 0 0 {name=p6 lab=outn}
+C {iopin.sym} -400 -560 0 0 {name=p7 lab=foldp}
+C {iopin.sym} -400 -520 0 0 {name=p8 lab=foldn}
+C {ipin.sym} -400 -480 0 0 {name=p9 lab=cmfb}
+C {ipin.sym} -400 -440 0 0 {name=p10 lab=phi1h}
+C {ipin.sym} -400 -400 0 0 {name=p11 lab=vbn}
+C {ipin.sym} -400 -360 0 0 {name=p12 lab=vbnc}
+C {ipin.sym} -400 -320 0 0 {name=p13 lab=vbpc}
+C {ipin.sym} -400 -280 0 0 {name=p14 lab=vbl}
+C {iopin.sym} -400 -240 0 0 {name=p15 lab=gp}
+C {iopin.sym} -400 -200 0 0 {name=p16 lab=gn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=Mr1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 0 {name=l191 lab=cr}
+C {lab_pin.sym} -20 1300 0 0 {name=l192 lab=cmfb}
+C {lab_pin.sym} 20 1330 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 20 1300 0 0 {name=l194 lab=vss}
+T {reference pair, same as the sense pair} 40 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=Mr2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 0 {name=l195 lab=cr}
+C {lab_pin.sym} 380 1300 0 0 {name=l196 lab=cmfb}
+C {lab_pin.sym} 420 1330 0 0 {name=l197 lab=vss}
+C {lab_pin.sym} 420 1300 0 0 {name=l198 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=Mpr l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 670 0 0 {name=l199 lab=vdd}
+C {lab_pin.sym} 780 700 0 0 {name=l200 lab=cr}
+C {lab_pin.sym} 820 730 0 0 {name=l201 lab=cr}
+C {lab_pin.sym} 820 700 0 0 {name=l202 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 700 0 0 {name=Mqp l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 670 0 0 {name=l203 lab=vdd}
+C {lab_pin.sym} 1180 700 0 0 {name=l204 lab=cr}
+C {lab_pin.sym} 1220 730 0 0 {name=l205 lab=foldp}
+C {lab_pin.sym} 1220 700 0 0 {name=l206 lab=vdd}
+T {sources cancel the sinks when o1 sits at cmfb} 1240 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 700 0 0 {name=Mqn l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 670 0 0 {name=l207 lab=vdd}
+C {lab_pin.sym} 1580 700 0 0 {name=l208 lab=cr}
+C {lab_pin.sym} 1620 730 0 0 {name=l209 lab=foldn}
+C {lab_pin.sym} 1620 700 0 0 {name=l210 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 3800 1400 0 0 {name=Cw20 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3800 1370 0 0 {name=l211 lab=cr}
+C {lab_pin.sym} 3800 1430 0 0 {name=l212 lab=vss}
+C {ipin.sym} -400 -160 0 0 {name=p17 lab=vbp2}
