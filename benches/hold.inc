@@ -9,8 +9,8 @@ rbias ibias 0 1meg
 vphi1 phi1h 0 0
 vphi2 phi2h 0 {vddio}
 vphi1a phi1a_b 0 0
-vinp vinp 0 0.6
-vinn vinn 0 0.6
+vinp vinp 0 dc 0.6 ac 0
+vinn vinn 0 dc 0.6 ac 0
 vt0 trim0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}

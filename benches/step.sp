@@ -71,12 +71,9 @@ while k < 6
   meas tran previous find ind at=$&tprevious
   meas tran atstart find outd at=$&tstart
   meas tran atend find outd at=$&tend
-  let error = abs(outd - sampled)
-  meas tran tlast when error=0.8m cross=last from=$&tstart to=$&tend
-  let settle = tlast - tstart
-  if abs(atend - sampled) > 0.8m
-    let settle = tend - tstart
-  end
+  * last time in the hold at which the error is 0.1% of the step or more
+  let late = (time ge tstart) * (time le tend) * (abs(outd - sampled) ge 0.8m) * time
+  let settle = max(vecmax(late) - tstart, 0)
   let settle_worst = max(settle_worst, settle)
   let hold_worst = max(hold_worst, abs(atend - sampled))
   let previous_worst = max(previous_worst, abs(atstart - previous))

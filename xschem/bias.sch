@@ -38,7 +38,7 @@ C {lab_pin.sym} 820 -330 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 780 -300 0 0 {name=l20 lab=vbp2}
 C {lab_pin.sym} 820 -270 0 0 {name=l21 lab=vbp2}
 C {lab_pin.sym} 820 -300 0 0 {name=l22 lab=vdd}
-T {1/40 of M13} 840 -360 0 0 0.15 0.15 {}
+T {1/53 of M13} 840 -360 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=Cdc model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 270 0 0 {name=l23 lab=vbp2}
 C {lab_pin.sym} 800 330 0 0 {name=l24 lab=vss}
@@ -97,12 +97,12 @@ C {lab_pin.sym} 2420 30 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 2420 0 0 0 {name=l60 lab=vss}
 T {weak diode: cascode gate a vdsat above the folding node} 2440 -60 0 0 0.15 0.15 {}
 T {trim reference sink} 2800 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=Mb6 l=1u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=Mb6 l=1u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l61 lab=iref}
 C {lab_pin.sym} 2780 0 0 0 {name=l62 lab=ibias}
 C {lab_pin.sym} 2820 30 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 2820 0 0 0 {name=l64 lab=vss}
-T {1/5 unit: dac lsb near 0.4 mV at the ota input} 2840 -60 0 0 0.15 0.15 {}
+T {about 3 uA: the dac step is 0.5 mV at the macro input} 2840 -60 0 0 0.15 0.15 {}
 T {wire loads} 0 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l65 lab=ibias}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 3220 -30 0 0 {name=l79 lab=vbcm}
 C {lab_pin.sym} 3180 0 0 0 {name=l80 lab=vbcm}
 C {lab_pin.sym} 3220 30 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 3220 0 0 0 {name=l82 lab=vss}
-T {1/40 of M11 by current, widened from 0.75u for the narrow-channel shift} 3240 -60 0 0 0.15 0.15 {}
+T {1/53 of M11 by current, widened from 0.75u for the narrow-channel shift} 3240 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=Cdm model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -30 0 0 {name=l83 lab=vbcm}
 C {lab_pin.sym} 3600 30 0 0 {name=l84 lab=vss}
