@@ -38,7 +38,7 @@ C {lab_pin.sym} 820 -330 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 780 -300 0 0 {name=l20 lab=vbp2}
 C {lab_pin.sym} 820 -270 0 0 {name=l21 lab=vbp2}
 C {lab_pin.sym} 820 -300 0 0 {name=l22 lab=vdd}
-T {1/53 of M13} 840 -360 0 0 0.15 0.15 {}
+T {1/60 of M13} 840 -360 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=Cdc model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 270 0 0 {name=l23 lab=vbp2}
 C {lab_pin.sym} 800 330 0 0 {name=l24 lab=vss}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 3220 -30 0 0 {name=l79 lab=vbcm}
 C {lab_pin.sym} 3180 0 0 0 {name=l80 lab=vbcm}
 C {lab_pin.sym} 3220 30 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 3220 0 0 0 {name=l82 lab=vss}
-T {1/53 of M11 by current, widened from 0.75u for the narrow-channel shift} 3240 -60 0 0 0.15 0.15 {}
+T {1/60 of M11 by current, widened from 0.75u for the narrow-channel shift} 3240 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=Cdm model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -30 0 0 {name=l83 lab=vbcm}
 C {lab_pin.sym} 3600 30 0 0 {name=l84 lab=vss}

@@ -119,13 +119,13 @@ C {lab_pin.sym} 2820 -330 0 0 {name=l77 lab=sn}
 C {lab_pin.sym} 2780 -300 0 0 {name=l78 lab=vbpc}
 C {lab_pin.sym} 2820 -270 0 0 {name=l79 lab=o1n}
 C {lab_pin.sym} 2820 -300 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=M9 l=0.8u w=22.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=M9 l=0.8u w=21.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -630 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 2380 -600 0 0 {name=l82 lab=gp}
 C {lab_pin.sym} 2420 -570 0 0 {name=l83 lab=sp}
 C {lab_pin.sym} 2420 -600 0 0 {name=l84 lab=vdd}
 T {about 5x the vbl replica: the quad current less half the trim dac, so the common-mode loop idles balanced} 2440 -660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=M10 l=0.8u w=22.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=M10 l=0.8u w=21.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -630 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 2780 -600 0 0 {name=l86 lab=gn}
 C {lab_pin.sym} 2820 -570 0 0 {name=l87 lab=sn}
@@ -149,13 +149,13 @@ C {lab_pin.sym} 3480 -300 0 0 {name=l98 lab=phi1h}
 C {lab_pin.sym} 3520 -270 0 0 {name=l99 lab=vbl}
 C {lab_pin.sym} 3520 -300 0 0 {name=l100 lab=vss}
 T {first-stage common-mode loop: o1 common mode follows cmfb} 0 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Ms1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Ms1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l101 lab=cs}
 C {lab_pin.sym} -20 1000 0 0 {name=l102 lab=o1p}
 C {lab_pin.sym} 20 1030 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l104 lab=vss}
-T {1/40 of M11, matched to Mr1 and Mr2} 40 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=Ms2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/22 of M11, matched to Mr1 and Mr2} 40 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=Ms2 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 970 0 0 {name=l105 lab=cs}
 C {lab_pin.sym} 380 1000 0 0 {name=l106 lab=o1n}
 C {lab_pin.sym} 420 1030 0 0 {name=l107 lab=vss}
@@ -187,24 +187,24 @@ C {lab_pin.sym} 1580 1000 0 0 {name=l126 lab=cn}
 C {lab_pin.sym} 1620 1030 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 1620 1000 0 0 {name=l128 lab=vss}
 T {second stage and miller compensation} 2400 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=M11 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=M11 l=0.3u w=45u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 970 0 0 {name=l129 lab=outp}
 C {lab_pin.sym} 2380 1000 0 0 {name=l130 lab=o1p}
 C {lab_pin.sym} 2420 1030 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 2420 1000 0 0 {name=l132 lab=vss}
-T {0.53 mA: the rising output slews on this current alone} 2440 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=M12 l=0.3u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.6 mA: the rising output slews on this current alone} 2440 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=M12 l=0.3u w=45u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 970 0 0 {name=l133 lab=outn}
 C {lab_pin.sym} 2780 1000 0 0 {name=l134 lab=o1n}
 C {lab_pin.sym} 2820 1030 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 2820 1000 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 700 0 0 {name=M13 l=0.3u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 700 0 0 {name=M13 l=0.3u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 670 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 2380 700 0 0 {name=l138 lab=vbp2}
 C {lab_pin.sym} 2420 730 0 0 {name=l139 lab=outp}
 C {lab_pin.sym} 2420 700 0 0 {name=l140 lab=vdd}
-T {53x the vbp2 replica; slew current for cl plus cc} 2440 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 700 0 0 {name=M14 l=0.3u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {60x the vbp2 replica; slew current for cl plus cc} 2440 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 700 0 0 {name=M14 l=0.3u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 670 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 2780 700 0 0 {name=l142 lab=vbp2}
 C {lab_pin.sym} 2820 730 0 0 {name=l143 lab=outn}
@@ -297,13 +297,13 @@ C {ipin.sym} -400 -320 0 0 {name=p13 lab=vbpc}
 C {ipin.sym} -400 -280 0 0 {name=p14 lab=vbl}
 C {iopin.sym} -400 -240 0 0 {name=p15 lab=gp}
 C {iopin.sym} -400 -200 0 0 {name=p16 lab=gn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=Mr1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=Mr1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l191 lab=cr}
 C {lab_pin.sym} -20 1300 0 0 {name=l192 lab=cmfb}
 C {lab_pin.sym} 20 1330 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l194 lab=vss}
 T {reference pair, same as the sense pair} 40 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=Mr2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=Mr2 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1270 0 0 {name=l195 lab=cr}
 C {lab_pin.sym} 380 1300 0 0 {name=l196 lab=cmfb}
 C {lab_pin.sym} 420 1330 0 0 {name=l197 lab=vss}
