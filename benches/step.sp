@@ -1,24 +1,19 @@
 hamsa step: 0.8 V differential steps through seven sample-and-hold periods, the last one with a long hold
 
 .include spice/hamsa.spice
+.include benches/macro.inc
 .param vdd=1.2 vddio=3.3 code=16
 .options method=gear reltol=1e-4
 
 * supplies and references
 vdd vdd 0 {vdd}
 vddio vddio 0 {vddio}
-vcm vcm_src 0 0.6
-rcm vcm_src vcm 50
-ibias 0 ibias 10u
-rbias ibias 0 1meg
 
 * input alternating between +0.4 and -0.4 V differential, changed at the start of each period
 vinp inp_src 0 pwl(0 0.8 50n 0.8 50.1n 0.4 100n 0.4 100.1n 0.8 150n 0.8 150.1n 0.4 200n 0.4 200.1n 0.8
 + 250n 0.8 250.1n 0.4 300n 0.4 300.1n 0.8)
 vinn inn_src 0 pwl(0 0.4 50n 0.4 50.1n 0.8 100n 0.8 100.1n 0.4 150n 0.4 150.1n 0.8 200n 0.8 200.1n 0.4
 + 250n 0.4 250.1n 0.8 300n 0.8 300.1n 0.4)
-rinp inp_src vinp 50
-rinn inn_src vinn 50
 
 * phases at the pins; the seventh hold lasts 48 ns to expose any slow tail
 vphi1 phi1_src 0 pwl(0 0 1n 0 1.1n {vdd} 23n {vdd} 23.1n 0 51n 0 51.1n {vdd} 73n {vdd} 73.1n 0
@@ -30,20 +25,6 @@ vphi1a phi1a_src 0 pwl(0 0 1n 0 1.1n {vdd} 22n {vdd} 22.1n 0 51n 0 51.1n {vdd} 7
 vphi2 phi2_src 0 pwl(0 0 26n 0 26.1n {vdd} 48n {vdd} 48.1n 0 76n 0 76.1n {vdd} 98n {vdd} 98.1n 0
 + 126n 0 126.1n {vdd} 148n {vdd} 148.1n 0 176n 0 176.1n {vdd} 198n {vdd} 198.1n 0 226n 0 226.1n {vdd}
 + 248n {vdd} 248.1n 0 276n 0 276.1n {vdd} 298n {vdd} 298.1n 0 326n 0 326.1n {vdd} 374n {vdd} 374.1n 0)
-rphi1 phi1_src phi1 50
-rphi1a phi1a_src phi1a 50
-rphi2 phi2_src phi2 50
-
-* trim code from the parameter code
-vt0 trim0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-
-xdut vdd vddio 0 vinp vinn voutp voutn vcm ibias phi1 phi1a phi2 trim0 trim1 trim2 trim3 trim4 hamsa
-cloadp voutp 0 1p
-cloadn voutn 0 1p
 
 * charge-held nodes start near their levels
 .ic v(xdut.topp)=0.4 v(xdut.topn)=0.4 v(xdut.cmfb)={vdd-0.55} v(voutp)=0.6 v(voutn)=0.6

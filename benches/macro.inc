@@ -1,0 +1,24 @@
+* the macro as the transient benches drive it: 50 ohm sources, 1 Mohm on ibias, 1 pF loads
+* the bench defines vdd, vddio, inp_src, inn_src, phi1_src, phi1a_src, phi2_src and the parameter code
+
+vcm vcm_src 0 0.6
+rcm vcm_src vcm 50
+ibias 0 ibias 10u
+rbias ibias 0 1meg
+
+rinp inp_src vinp 50
+rinn inn_src vinn 50
+rphi1 phi1_src phi1 50
+rphi1a phi1a_src phi1a 50
+rphi2 phi2_src phi2 50
+
+* trim pins from the parameter code
+vt0 trim0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+
+xdut vdd vddio 0 vinp vinn voutp voutn vcm ibias phi1 phi1a phi2 trim0 trim1 trim2 trim3 trim4 hamsa
+cloadp voutp 0 1p
+cloadn voutn 0 1p
