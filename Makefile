@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists step test unit signoff clean
+.PHONY: all netlists step blocks test unit signoff clean
 
 all: netlists step
 
@@ -23,6 +23,16 @@ build/xschem/%.spice: xschem/%.sch
 
 step: netlists
 	signoff sim signoff/hamsa.toml step --corner tt
+
+# block benches at typical, by hand; signoff runs none of them
+blocks: netlists
+	@mkdir -p build/blocks
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/
+	echo 'set num_threads=1' >> build/blocks/.spiceinit
+	@for bench in benches/blocks/*.sp; do \
+	    SPICE_USERINIT_DIR=build/blocks ngspice -b $$bench > build/blocks/$$(basename $$bench .sp).log 2>&1 || exit 1; \
+	    grep -E '^[a-z_0-9]+ *= ' build/blocks/$$(basename $$bench .sp).log | sed "s|^|$$(basename $$bench .sp): |"; \
+	done
 
 unit:
 	tclsh tests/thd.test

@@ -28,8 +28,8 @@ covers a case yet, the row says so.
    * - R2
      - Settling budgeted as one pole. A two-pole loop at 80 MHz with 55 degrees settles too late.
      - serious
-     - Crossover and margin are sized together. The loop crosses over at 140 to 220 MHz with 55 to 62
-       degrees.
+     - Crossover and margin are sized together. The loop crosses over at 169 to 258 MHz with 61.8 to
+       68.8 degrees in the run recorded in doc/cpu_time.rst.
      - ``loop`` and ``step`` at ss_hot and ss_cold. A comparison with a two-pole estimate is not written
        yet.
    * - R3
@@ -38,8 +38,8 @@ covers a case yet, the row says so.
      - No output reset. The open-loop OTA still moved on the top-plate kick of the new input, so the
        sampler gained a top-plate shorting switch (doc/notes/top-plate-kick.md).
      - ``step`` prints ``previous_sample_mv``, the output at the 50% point of phi2 against the previous
-       sample. It is about 50 mV at tt, not within the 20 mV the finding asks, and is listed in
-       signoff/pending.
+       sample. It is 21 to 27 mV over the corners, not within the 20 mV the finding asks, and is listed
+       in signoff/pending.
    * - R4
      - Load gates on a large resistor start with the loads off, or leave a slow doublet.
      - blocking
@@ -73,7 +73,8 @@ covers a case yet, the row says so.
    * - R9
      - Slew current ignored the Miller capacitor.
      - serious
-     - Stage 2 carries about 0.4 mA a side into CL + Cc (2.4 pF).
+     - Stage 2 carries about 0.6 mA a side into CL + Cc (2.4 pF); at 0.4 mA the step missed at ss_cold
+       (doc/notes/stage2-slew-headroom.md).
      - ``step`` at ss_hot with the full-scale step; power from ``thd`` at tt.
    * - R10
      - The CI run needed 82 to 114 CPU minutes.

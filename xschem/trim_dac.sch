@@ -18,7 +18,7 @@ T {reference and unit sources} -100 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MD[3:0] l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} 20 -300 0 0 {name=l2 lab=vdd}
-T {diode of four units, so Iu = Iref/4 = 1.25 uA} -260 -240 0 0 0.2 0.2 {}
+T {diode of four units, so Iu = Iref/4, about 0.78 uA from the 3.1 uA sink in bias} -260 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MU0 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -300 0 0 {name=l3 lab=iref}
 C {lab_pin.sym} 220 -330 0 0 {name=l4 lab=vdd}
