@@ -4,4 +4,4 @@
 When phi1 closes the input switch, the bottom plate jumps from the held output to the new input. The top plates are already joined to vcmi, but through about 120 ohm, so a differential kick of about 0.3 V reaches the OTA inputs for a fraction of a nanosecond. The OTA is open loop in phi1 and slewed on it, and the next hold started up to 218 mV away from the previous sample, which cost settling time.
 
 ## Fix
-An lv NMOS on phi1a_b now shorts the two top plates together in the sampler. The kick seen by the OTA is halved and the output then stays within about 80 mV of the previous sample at tt, with settling 1.7 ns shorter.
+An lv NMOS on phi1a_b now shorts the two top plates together in the sampler. At 10 um it cut the offset of the next hold's start from 218 mV to about 80 mV at tt. It is now 30 um wide, and the output starts each hold 21 to 27 mV from the previous sample over the four corners in the run of `bash .ci/run` named in the README. A 50 um switch gave 15 mV but raised the held error at ss_hot to 0.86 mV through its own charge, and a 0.3 um long one was worse still.

@@ -4,4 +4,4 @@
 vcmi is made as vdd less a resistor drop less the gate-source voltage of an input-device replica, so that node X sits a fixed drop below vdd. With a 0.2 V drop, X was only 0.09 V below vdd at ss_cold with vdd at 1.08 V, because the replica's gate-source voltage ran lower than the input devices'. The FVF feedback device entered triode and the loop gain fell.
 
 ## Fix
-The resistor drop is 0.3 V (rppd 0.5 um by 27 um at 20 uA). X now sits 0.18 V below vdd at ss_cold, and vcmi ranges from about 0.27 V (ss_cold) to 0.5 V (ff_cold).
+The resistor drop is 0.3 V (rppd 0.5 um by 27 um at 20 uA). In the operating point of the loop bench at ss_cold, X now sits 0.18 V below vdd and vcmi is 0.27 V.
