@@ -3,50 +3,6 @@ hamsa cm_loop: common-mode loop gain of the hold configuration, broken at the ot
 .include benches/hold.inc
 .param cdm=0
 
-.control
-let pm_worst = 1000
-let fc_worst = 1e12
-let gain_worst = 1000
-let op_out_worst = 0
-let op_top_worst = 0
-foreach code 16 15
-  alterparam code=$code
-  reset
-  alter vprobep acmag=0.5
-  alter vproben acmag=0.5
-  alter iprobep acmag=0
-  alter iproben acmag=0
-  op
-  let op_out_worst = 0.5*(v(voutp)+v(voutn))-v(vcm)
-  let op_top_worst = max(op_top_worst, abs(0.5*(v(topp)+v(topn))-v(xdut.vcmi)))
-  ac dec 20 1k 3g
-  let tv = -(v(ota_outp)+v(ota_outn))/(v(voutp)+v(voutn))
-  set voltage_run = $curplot
-  alter vprobep acmag=0
-  alter vproben acmag=0
-  alter iprobep acmag=0.5
-  alter iproben acmag=0.5
-  ac dec 20 1k 3g
-  let ix = 0.5*(i(vprobep)+i(vproben))
-  let ti = ix/(0.5 - ix)
-  let tv = {$voltage_run}.tv
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  meas ac fc when tdb=0 fall=1
-  meas ac phc find tph when tdb=0 fall=1
-  meas ac lowgain find tdb at=1k
-  let pm_worst = min(pm_worst, 180 + phc)
-  let fc_worst = min(fc_worst, fc)
-  let gain_worst = min(gain_worst, lowgain)
-end
-
-let phase_margin_deg = pm_worst
-let crossover_mhz = fc_worst/1e6
-let loop_gain_1k_db = gain_worst
-let op_out_cm_mv = op_out_worst*1e3
-let op_top_cm_mv = op_top_worst*1e3
-print phase_margin_deg crossover_mhz loop_gain_1k_db op_out_cm_mv op_top_cm_mv
-.endc
+.include benches/loop.ctl
 
 .end

@@ -27,6 +27,7 @@ vprobep voutp ota_outp dc 0 ac 0.5 0
 vproben voutn ota_outn dc 0 ac 0.5 {180*cdm}
 iprobep 0 voutp dc 0 ac 0 0
 iproben 0 voutn dc 0 ac 0 {180*cdm}
+bpolarity polarity 0 v={1-2*cdm}
 
 * fixtures: hold the charge-held nodes at their levels at dc only
 * the top plates follow the differential output only; their common mode stays at vcmi, since
