@@ -41,8 +41,10 @@ unit:
 signoff: netlists
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: netlists unit signoff
-	@cat signoff/pending
+# the open items print whatever the verdict
+test: netlists unit
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
