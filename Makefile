@@ -38,13 +38,12 @@ unit:
 	tclsh tests/thd.test
 	python3 -m pytest -q tests
 
-signoff: netlists
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-
 # the open items print whatever the verdict
-test: netlists unit
+signoff: netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: netlists unit signoff
 
 clean:
 	rm -rf build

@@ -11,11 +11,7 @@ vphi2 phi2h 0 {vddio}
 vphi1a phi1a_b 0 0
 vinp vinp 0 dc 0.6 ac 0
 vinn vinn 0 dc 0.6 ac 0
-vt0 trim0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+.include benches/trim_pins.inc
 
 xdut vdd 0 vinp vinn voutp voutn vcm ibias trim0 trim1 trim2 trim3 trim4
 + phi1h phi2h phi1a_b ota_outp ota_outn topp topn cmfb gp gn hamsa_core

@@ -12,12 +12,7 @@ rphi1 phi1_src phi1 50
 rphi1a phi1a_src phi1a 50
 rphi2 phi2_src phi2 50
 
-* trim pins from the parameter code
-vt0 trim0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+.include benches/trim_pins.inc
 
 xdut vdd vddio 0 vinp vinn voutp voutn vcm ibias phi1 phi1a phi2 trim0 trim1 trim2 trim3 trim4 hamsa
 cloadp voutp 0 1p
