@@ -5,3 +5,5 @@ The top-plate fixtures first followed each output single-ended, so at DC the top
 
 ## Fix
 The top-plate fixtures now pass only the differential output, and hold the top-plate common mode at vcmi. The differential loop is still closed at DC, and the common-mode loop of the macro (cmfb) is unchanged.
+
+The figures in the failure section come from `signoff sim signoff/hamsa.toml BENCH --corner CORNER` runs of the bench named there, made at that stage of the design; the figures of the current design are those of the run named in the README.

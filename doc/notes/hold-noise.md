@@ -28,3 +28,5 @@ also lowered the phase margin at ff_cold to 50 degrees and moved the output comm
 was kept. Reaching the limit needs the FVF followers' noise cut by more than half
 without widening the closed-loop bandwidth, which the settling row cannot give up. The row stays open in
 signoff/pending with its best figure.
+
+The figures in the failure section come from `signoff sim signoff/hamsa.toml BENCH --corner CORNER` runs of the bench named there, made at that stage of the design; the figures of the current design are those of the run named in the README.

@@ -12,3 +12,5 @@ and the first-stage common-mode loop's sense and reference pairs are twice as wi
 spread of the output common mode over the corners. Settling at ss_cold is now 18.0 ns in the run of `bash .ci/run` named in the README.
 A stronger first-stage common-mode loop alone (attempt with 2u pairs and 3:1 sinks at the old stage-2
 current) made settling worse, at 21.8 ns.
+
+The figures in the failure section come from `signoff sim signoff/hamsa.toml BENCH --corner CORNER` runs of the bench named there, made at that stage of the design; the figures of the current design are those of the run named in the README.

@@ -5,3 +5,5 @@ vcmi is made as vdd less a resistor drop less the gate-source voltage of an inpu
 
 ## Fix
 The resistor drop is 0.3 V (rppd 0.5 um by 27 um at 20 uA). In the operating point of the loop bench at ss_cold, X now sits 0.18 V below vdd and vcmi is 0.27 V.
+
+The figures in the failure section come from `signoff sim signoff/hamsa.toml BENCH --corner CORNER` runs of the bench named there, made at that stage of the design; the figures of the current design are those of the run named in the README.
