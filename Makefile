@@ -36,6 +36,8 @@ blocks: netlists
 
 unit:
 	tclsh tests/thd.test
+	tclsh tests/collect.test
+	tclsh tests/noise_groups.test
 	python3 -m pytest -q tests
 
 # the open items print whatever the verdict
@@ -47,3 +49,57 @@ test: netlists unit signoff
 
 clean:
 	rm -rf build
+
+# long runs outside CI; their figures go into doc/crossings.rst and doc/mismatch.rst
+SWEEP_JOBS ?= 4
+CROSSING_CONFIG := signoff/crossings/crossings.toml
+CROSSING_VDDIO := slow_cold_high=3.6 fast_hot_low=3.0 high_vdd_low_vddio=3.0 passives_wcs=3.3 passives_bcs=3.3
+CROSSINGS := $(foreach pair,$(CROSSING_VDDIO),$(firstword $(subst =, ,$(pair))))
+CROSSING_BENCHES := step ota_ac loop cm_loop level_shifter sampler trim_dac
+CROSSING_SPLIT_BENCHES := step
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.log))
+bench_of = $(word 1,$(subst ., ,$1))
+crossing_of = $(word 2,$(subst ., ,$1))
+vddio_of = $(patsubst $1=%,%,$(filter $1=%,$(CROSSING_VDDIO)))
+
+# CI draws samples 1 to 20 at the default seed; seed 1000 draws samples 10000001 and on
+MISMATCH_SAMPLES := 50
+MISMATCH_SEED := 1000
+
+RUN_NAME = -date $(shell date -u +%Y-%m-%d) -commit $(shell git rev-parse --short HEAD) \
+    -changed $(if $(shell git status --porcelain),1,0)
+
+.PHONY: crossings crossing-runs mismatch
+
+crossings: netlists
+	rm -rf build/crossings
+	$(MAKE) -j$(SWEEP_JOBS) crossing-runs
+	@status=0; \
+	tclsh scripts/collect.tcl crossings -config $(CROSSING_CONFIG) -out build/crossings $(RUN_NAME) \
+	    $(CROSSING_RUNS) || status=1; \
+	tclsh scripts/collect.tcl splice build/crossings/figures.rst doc/crossings.rst || status=1; \
+	exit $$status
+
+crossing-runs: $(CROSSING_RUNS)
+
+# signoff sim also ends with status 1 on a missed row, so the status is kept and collect.tcl judges the run.
+# The split-supply rows would add a step run at vddio 3.6 V to every crossing, so vddio is pinned to the
+# crossing's own there. signoff refuses --at vddio on a deck that has no {vddio}, so only those benches get it.
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	signoff sim $(CROSSING_CONFIG) $(call bench_of,$*) --corner $(call crossing_of,$*) \
+	    $(if $(filter $(call bench_of,$*),$(CROSSING_SPLIT_BENCHES)),--at vddio=$(call vddio_of,$(call crossing_of,$*))) \
+	    -j 1 --out build/crossings/$* > $@ 2>&1; \
+	echo $$? > build/crossings/$*.status
+
+mismatch: netlists
+	rm -rf build/mismatch
+	@mkdir -p build/mismatch
+	signoff sim signoff/hamsa.toml trim --corner tt --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) \
+	    -j $(SWEEP_JOBS) --out build/mismatch/signoff > build/mismatch/trim.log 2>&1; \
+	echo $$? > build/mismatch/trim.status
+	@status=0; \
+	tclsh scripts/collect.tcl mismatch -samples $(MISMATCH_SAMPLES) -seed $(MISMATCH_SEED) -out build/mismatch \
+	    $(RUN_NAME) build/mismatch/trim.log build/mismatch/signoff/spec/trim || status=1; \
+	tclsh scripts/collect.tcl splice build/mismatch/figures.rst doc/mismatch.rst || status=1; \
+	exit $$status

@@ -10,6 +10,20 @@ ign 0 gn dc 0 ac 0
 btemp tcelsius 0 v=temper
 
 .control
+* noise groups of the hold part, read by scripts/noise_groups.tcl: a name, then globs of instance
+* paths in lower case. a glob also covers everything below the instance it names, and whatever no
+* group takes is other
+shell rm -f noise_groups.txt
+echo fvf xdut.xota.xm[fbc][pn]* >> noise_groups.txt
+echo input xdut.xota.xm4* >> noise_groups.txt
+echo mirrors xdut.xota.xm2[34]* >> noise_groups.txt
+echo cascodes_loads xdut.xota.xm[5-9]* xdut.xota.xm10* >> noise_groups.txt
+echo compensation xdut.xota.xrz* xdut.xota.xmz* >> noise_groups.txt
+echo stage2 xdut.xota.xm1[1-4]* >> noise_groups.txt
+echo cm_loops xdut.xota.xms[0-9]* xdut.xota.xmp[dmr]* xdut.xota.xmnd* xdut.xota.xmk[pn]* xdut.xota.xmr[0-9]* xdut.xota.xmq[pn]* >> noise_groups.txt
+echo switches xdut.xsampler xdut.xcmfb xdut.xota.xmr[pn]* >> noise_groups.txt
+echo bias_trim xdut.xbias xdut.xtrim >> noise_groups.txt
+
 alter vprobep acmag=0
 alter vproben acmag=0
 op
@@ -19,8 +33,10 @@ let vio = v(phi2h)
 set vio = "$&vio"
 
 * hold: ota, switches, trim dac and bias from .noise, with the fixtures silent
+* the summary lists every generator's integrated noise for the group breakdown
 alter vinp acmag=1
-noise v(voutp,voutn) vinp dec 20 1k 10g
+noise v(voutp,voutn) vinp dec 20 1k 10g 1
+print all > noise_summary.txt
 let hold = onoise_total
 set hold = "$&hold"
 

@@ -9,8 +9,9 @@ hamsa startup: 1 us supply ramps with the phases running, in both supply orders
 vdd vdd 0 pwl(0 0 {0.5u*(1-vddfirst)} 0 {0.5u*(1-vddfirst)+0.5u} {vdd} 3.2u {vdd})
 vddio vddio 0 pwl(0 0 {0.5u*vddfirst} 0 {0.5u*vddfirst+0.5u} {vddio} 3.2u {vddio})
 
-vinp inp_src 0 0.6
-vinn inn_src 0 0.6
+* full-scale input alternating every period, so each hold is a 0.8 V step
+vinp inp_src 0 pulse(0.8 0.4 50n 0.1n 0.1n 49.9n 100n)
+vinn inn_src 0 pulse(0.4 0.8 50n 0.1n 0.1n 49.9n 100n)
 
 * phases at full level from the start; their buffers see the core rail rise
 vphi1 phi1_src 0 pulse(0 {vdd} 1n 0.1n 0.1n 21.9n 50n)

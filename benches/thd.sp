@@ -13,9 +13,9 @@ vddio vddio 0 {vddio}
 vinp inp_src 0 sin(0.6 0.2 0.9375meg 0 0 17)
 vinn inn_src 0 sin(0.6 -0.2 0.9375meg 0 0 17)
 
-* phases at the pins
-vphi1 phi1_src 0 pulse(0 {vdd} 1n 0.1n 0.1n 21.9n 50n)
-vphi1a phi1a_src 0 pulse(0 {vdd} 1n 0.1n 0.1n 20.9n 50n)
+* phases at the pins, sampling from time zero so the operating point converges
+vphi1 phi1_src 0 pulse({vdd} 0 23n 0.1n 0.1n 27.9n 50n)
+vphi1a phi1a_src 0 pulse({vdd} 0 22n 0.1n 0.1n 28.9n 50n)
 vphi2 phi2_src 0 pulse(0 {vdd} 26n 0.1n 0.1n 21.9n 50n)
 
 .ic v(xdut.topp)=0.4 v(xdut.topn)=0.4 v(xdut.cmfb)={vdd-0.55} v(voutp)=0.6 v(voutn)=0.6

@@ -11,8 +11,8 @@ vddio vddio 0 {vddio}
 vinp inp_src 0 0.6
 vinn inn_src 0 0.6
 
-vphi1 phi1_src 0 pulse(0 {vdd} 1n 0.1n 0.1n 21.9n 50n)
-vphi1a phi1a_src 0 pulse(0 {vdd} 1n 0.1n 0.1n 20.9n 50n)
+vphi1 phi1_src 0 pulse({vdd} 0 23n 0.1n 0.1n 27.9n 50n)
+vphi1a phi1a_src 0 pulse({vdd} 0 22n 0.1n 0.1n 28.9n 50n)
 vphi2 phi2_src 0 pulse(0 {vdd} 26n 0.1n 0.1n 21.9n 50n)
 
 .ic v(xdut.topp)=0.4 v(xdut.topn)=0.4 v(xdut.cmfb)=0.45 v(voutp)=0.6 v(voutn)=0.6

@@ -85,17 +85,25 @@ C {lab_pin.sym} 2020 -330 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1980 -300 0 0 {name=l50 lab=vbp}
 C {lab_pin.sym} 2020 -270 0 0 {name=l51 lab=vbp}
 C {lab_pin.sym} 2020 -300 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=Mp1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=Mp1 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -330 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 2380 -300 0 0 {name=l54 lab=vbp}
 C {lab_pin.sym} 2420 -270 0 0 {name=l55 lab=vbnc}
 C {lab_pin.sym} 2420 -300 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=Mnc l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 0 {name=l57 lab=vbnc}
-C {lab_pin.sym} 2380 0 0 0 {name=l58 lab=vbnc}
-C {lab_pin.sym} 2420 30 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 2420 0 0 0 {name=l60 lab=vss}
-T {weak diode: cascode gate a vdsat above the folding node} 2440 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=Rnc w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 -30 0 0 {name=l57 lab=vbnc}
+C {lab_pin.sym} 2400 30 0 0 {name=l58 lab=vnr}
+T {0.1 V at 40 uA: each folding cascode keeps vds = vgs - 0.1 V above the stage-2 gate level} 2420 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=Mn3 l=0.13u w=4.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 0 {name=l59 lab=vnr}
+C {lab_pin.sym} 2380 300 0 0 {name=l60 lab=vnr}
+C {lab_pin.sym} 2420 330 0 0 {name=l200 lab=vss}
+C {lab_pin.sym} 2420 300 0 0 {name=l201 lab=vss}
+T {copy of Mn2, four fingers against vt mismatch: tracks the first-stage output level over process and temperature} 2440 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 0 0 0 {name=Cdn model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 -30 0 0 {name=l202 lab=vbnc}
+C {lab_pin.sym} 2600 30 0 0 {name=l203 lab=vss}
+T {holds vbnc against the folding-node kick} 2620 -60 0 0 0.15 0.15 {}
 T {trim reference sink} 2800 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=Mb6 l=1u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l61 lab=iref}
@@ -129,18 +137,18 @@ C {opin.sym} -400 -560 0 0 {name=p7 lab=vbcm}
 C {opin.sym} -400 -520 0 0 {name=p8 lab=vcmi}
 C {iopin.sym} -400 -480 0 0 {name=p9 lab=iref}
 T {cmfb reference vbcm: stage-2 nmos gate at the stage-2 current density} 3200 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -300 0 0 {name=Mc2 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -300 0 0 {name=Mc2 l=0.3u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -330 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 3180 -300 0 0 {name=l76 lab=vbp2}
 C {lab_pin.sym} 3220 -270 0 0 {name=l77 lab=vbcm}
 C {lab_pin.sym} 3220 -300 0 0 {name=l78 lab=vdd}
-T {copy of Mc} 3240 -360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=Mn2 l=0.3u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four copies of Mc} 3240 -360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=Mn2 l=0.13u w=5.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 0 {name=l79 lab=vbcm}
 C {lab_pin.sym} 3180 0 0 0 {name=l80 lab=vbcm}
 C {lab_pin.sym} 3220 30 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 3220 0 0 0 {name=l82 lab=vss}
-T {1/60 of M11 by current, widened from 0.75u for the narrow-channel shift} 3240 -60 0 0 0.15 0.15 {}
+T {1/15 of M11 by current in four fingers; 5.5u centres the output common mode over the corners} 3240 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=Cdm model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -30 0 0 {name=l83 lab=vbcm}
 C {lab_pin.sym} 3600 30 0 0 {name=l84 lab=vss}
