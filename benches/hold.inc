@@ -14,9 +14,13 @@ vinn vinn 0 dc 0.6 ac 0
 .include benches/trim_pins.inc
 
 xdut vdd 0 vinp vinn voutp voutn vcm ibias trim0 trim1 trim2 trim3 trim4
-+ phi1h phi2h phi1a_b ota_outp ota_outn topp topn cmfb gp gn hamsa_core
++ phi1h phi2h phi1a_b ota_outp ota_outn topp topn cmfb gp gn cms cmk hamsa_core
 cloadp voutp 0 1p
 cloadn voutn 0 1p
+
+* first-stage common-mode loop, closed here; cm1_loop injects at this break
+vprobec cmk cms dc 0 ac 0
+iprobec 0 cmk dc 0 ac 0
 
 * probe: voltage and current injection between the ota outputs and the rest of the loop
 vprobep voutp ota_outp dc 0 ac 0.5 0

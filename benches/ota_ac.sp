@@ -12,7 +12,7 @@ vphi1 phi1h 0 0
 
 xbias vdd 0 ibias vbnc vbpc vbl vbcm vcmi iref vbp2 bias
 virefsink iref vdd 0
-xota vdd 0 inp inn outp outn foldp foldn cmfb phi1h ibias vbnc vbpc vbl gp gn vbp2 ota
+xota vdd 0 inp inn outp outn foldp foldn cmfb phi1h ibias vbnc vbpc vbl gp gn vbp2 cn cn ota
 
 * hold loads: 1 pF, Cs in series with the top-plate parasitic, the cmfb sense caps
 cloadp outp 0 1p

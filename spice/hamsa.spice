@@ -1,13 +1,14 @@
 * hamsa sample-and-hold, top level above the leaf schematics
 
-* analog core. the ota's own outputs and the nodes held by charge in hold are ports, so the
-* hold benches can break the loops and hold those nodes at dc
+* analog core. the ota's own outputs, the two sides of its first-stage common-mode loop (cms, cmk)
+* and the nodes held by charge in hold are ports, so the hold benches can break the loops and hold
+* those nodes at dc
 .subckt hamsa_core vdd vss vinp vinn voutp voutn vcm ibias trim0 trim1 trim2 trim3 trim4
-+ phi1h phi2h phi1a_b ota_outp ota_outn topp topn cmfb gp gn
++ phi1h phi2h phi1a_b ota_outp ota_outn topp topn cmfb gp gn cms cmk
 xbias vdd vss ibias vbnc vbpc vbl vbcm vcmi iref vbp2 bias
 
 * the ota's inverting input is topp, since outp feeds it through Cs
-xota vdd vss topn topp ota_outp ota_outn foldp foldn cmfb phi1h ibias vbnc vbpc vbl gp gn vbp2 ota
+xota vdd vss topn topp ota_outp ota_outn foldp foldn cmfb phi1h ibias vbnc vbpc vbl gp gn vbp2 cms cmk ota
 xsampler vinp vinn topp topn voutp voutn vcmi phi1h phi2h phi1a_b vss sampler
 xcmfb vss voutp voutn vcm vbcm cmfb phi1h phi2h cmfb
 
@@ -37,7 +38,7 @@ xbuf3 phi1a_b phi1a vdd vss sg13g2_buf_4
 xls1 vdd vddio vss phi1_b phi1h level_shifter
 xls2 vdd vddio vss phi2_b phi2h level_shifter
 xcore vdd vss vinp vinn voutp voutn vcm ibias trim0 trim1 trim2 trim3 trim4
-+ phi1h phi2h phi1a_b voutp voutn topp topn cmfb gp gn hamsa_core
++ phi1h phi2h phi1a_b voutp voutn topp topn cmfb gp gn cms cms hamsa_core
 xw1 phi1_b vss cparasitic c=10f
 xw2 phi2_b vss cparasitic c=10f
 .ends hamsa

@@ -16,10 +16,10 @@ T {positive output} -100 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
 T {sense cap, 100 fF as 8.11 um square} 20 60 0 0 0.2 0.2 {}
 T {top plates face cmfb, the high-impedance side} 20 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l1 lab=rbp}
 C {lab_pin.sym} 400 30 0 0 {name=l2 lab=rap}
-T {refresh cap, 50 fF as 5.72 um square} 420 -10 0 0 0.2 0.2 {}
+T {refresh cap equal to the sense cap: half a start-up error is left after each period} 420 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l3 lab=rap}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 620 -230 0 0 {name=l11 lab=cmfb}
 C {lab_pin.sym} 620 -170 0 0 {name=l12 lab=rbp}
 C {lab_pin.sym} 620 -200 0 0 {name=l13 lab=vss}
 T {near-minimum hv switches to keep the injected charge small} 260 -300 0 0 0.2 0.2 {}
-T {6 kohm at ss_hot, two in series settle 50 fF in 0.6 ns} 260 -280 0 0 0.2 0.2 {}
+T {6 kohm at ss_hot, two in series settle 100 fF in 1.2 ns} 260 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l14 lab=rap}
 C {lab_pin.sym} 800 230 0 0 {name=l15 lab=vss}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 800 -170 0 0 {name=l17 lab=vss}
 T {negative output} 1100 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C3 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l18 lab=cmfb}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C4 model=cap_cmim w=5.72u l=5.72u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C4 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l19 lab=rbn}
 C {lab_pin.sym} 1600 30 0 0 {name=l20 lab=ran}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=M5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

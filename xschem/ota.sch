@@ -177,13 +177,13 @@ C {lab_pin.sym} 820 1030 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 820 1000 0 0 {name=l120 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=Mkp l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l121 lab=foldp}
-C {lab_pin.sym} 1180 1000 0 0 {name=l122 lab=cn}
+C {lab_pin.sym} 1180 1000 0 0 {name=l122 lab=cnk}
 C {lab_pin.sym} 1220 1030 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1220 1000 0 0 {name=l124 lab=vss}
 T {each sink and source carries twice one sense device's current; l 0.5u keeps it saturated at 0.2 V} 1240 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Mkn l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 970 0 0 {name=l125 lab=foldn}
-C {lab_pin.sym} 1580 1000 0 0 {name=l126 lab=cn}
+C {lab_pin.sym} 1580 1000 0 0 {name=l126 lab=cnk}
 C {lab_pin.sym} 1620 1030 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 1620 1000 0 0 {name=l128 lab=vss}
 T {second stage and miller compensation} 2400 600 0 0 0.3 0.3 {}
@@ -329,6 +329,9 @@ C {sg13g2_pr/cap_cpara.sym} 3800 1400 0 0 {name=Cw20 model=cparasitic C=5f spice
 C {lab_pin.sym} 3800 1370 0 0 {name=l211 lab=cr}
 C {lab_pin.sym} 3800 1430 0 0 {name=l212 lab=vss}
 C {ipin.sym} -400 -160 0 0 {name=p17 lab=vbp2}
+C {iopin.sym} -400 -120 0 0 {name=p18 lab=cn}
+C {iopin.sym} -400 -80 0 0 {name=p19 lab=cnk}
+T {cn and cnk are joined above the ota; apart, a bench breaks the first-stage common-mode loop there} -380 -40 0 0 0.15 0.15 {}
 T {folding-node clamps} 4200 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=Mlp l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 -30 0 0 {name=l400 lab=foldp}
