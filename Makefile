@@ -55,7 +55,7 @@ SWEEP_JOBS ?= 4
 CROSSING_CONFIG := signoff/crossings/crossings.toml
 CROSSING_VDDIO := slow_cold_high=3.6 fast_hot_low=3.0 high_vdd_low_vddio=3.0 passives_wcs=3.3 passives_bcs=3.3
 CROSSINGS := $(foreach pair,$(CROSSING_VDDIO),$(firstword $(subst =, ,$(pair))))
-CROSSING_BENCHES := step ota_ac loop cm_loop level_shifter sampler trim_dac
+CROSSING_BENCHES := step ota_ac loop cm_loop cm1_loop level_shifter sampler trim_dac
 CROSSING_SPLIT_BENCHES := step
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.log))
 bench_of = $(word 1,$(subst ., ,$1))
