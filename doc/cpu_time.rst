@@ -2,9 +2,10 @@ CPU time
 ========
 
 Each bench was timed at the typical corner with ``signoff sim signoff/hamsa.toml BENCH --corner tt``
-under ``/usr/bin/time``, one ngspice thread a run, on the 8-core development machine. The user time
-covers every ngspice run of the call; ``step`` runs twice there (vddio 3.3 V and, for the split-supply
-rows, 3.6 V) and ``trim`` was run with two mismatch samples.
+under ``/usr/bin/time``, one ngspice thread a run, on the 8-core development machine, on the design of
+commit 9769486. The user time covers every ngspice run of the call. At tt, ``step`` runs three points
+(vddio 3.3 V, vddio 3.6 V for the split-supply rows, and 85 C for the rows of design review D1),
+``ota_ac`` two (27 C and 85 C), and ``trim`` was run with two mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -14,44 +15,48 @@ rows, 3.6 V) and ``trim`` was run with two mismatch samples.
      - CPU time, s
      - Per run, s
    * - step
-     - 2
-     - 103.5
-     - 52
+     - 3
+     - 92.4
+     - 31
    * - loop
      - 1
-     - 3.4
-     - 3.4
+     - 3.6
+     - 3.6
    * - cm_loop
      - 1
-     - 2.7
-     - 2.7
+     - 3.0
+     - 3.0
+   * - cm1_loop
+     - 1
+     - 4.3
+     - 4.3
    * - ota_ac
-     - 1
-     - 1.4
-     - 1.4
+     - 2
+     - 1.7
+     - 0.9
    * - noise
-     - 1
-     - 2.9
-     - 2.9
+     - 1 (at 85 C, with its Tcl post)
+     - 4.1
+     - 4.1
    * - thd
      - 1
-     - 163.7
-     - 164
+     - 170.9
+     - 171
    * - startup
      - 1 (two supply orders)
-     - 255.7
-     - 256
+     - 282.7
+     - 283
    * - trim
      - 2 samples
-     - 147.0
-     - 73 a sample
+     - 116.2
+     - 58 a sample
 
-A whole ``signoff run`` holds five step runs, four runs each of loop, cm_loop, ota_ac, noise, thd and
-startup, twenty trim samples and the two planted faults (one step run at tt, four for settling). From the
-figures above that is about 62 CPU minutes, over the plan's budget of 50 because of trim (24 minutes) and
-startup (17 minutes). ``signoff run signoff/hamsa.toml -j 7`` took 735 s for the specification rows and
-100 s for the faults on this machine.
+A whole ``signoff run`` of signoff/hamsa.toml holds seven step runs (the four corners, ss_cold at vddio
+3.6 V, tt at 85 C and ff at 85 C with the low supplies), four runs each of loop, cm_loop, cm1_loop,
+noise, thd and startup, six of ota_ac, twenty trim samples and the two planted faults (one step run at
+tt, four for settling). ``signoff run signoff/hamsa.toml -j 6`` on commit 8497631 (the design of 9769486) took 57.3 CPU minutes
+and 13.0 minutes of wall time on this machine: 675 s for the specification rows and 102 s for the
+faults. That is over the plan's budget of 50 CPU minutes, mostly for startup (19 minutes) and trim
+(19 minutes), and about 29 minutes of wall time on a 2-core machine.
 
-The whole of ``bash .ci/run`` on a clean clone, with an empty HOME, took 786 s of wall time on the same
-machine: 702 s for the specification rows and 80 s for the faults, the rest for netlisting and the unit
-tests. A 2-core machine would need about 31 minutes for the same CPU time.
+The CI run named in the README gives the wall time of the whole of ``bash .ci/run``.

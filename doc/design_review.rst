@@ -2,9 +2,14 @@ Design review
 =============
 
 The plan was reviewed twice before the first circuit, each time on the requirements and the plan alone.
-The first review gave ten findings (R1 to R10), the second three more (C1 to C3). The table keeps each
-failing case, its severity, the fix, and the test or run in this repository that covers it. Where no test
-covers a case yet, the row says so.
+The first review gave ten findings (R1 to R10), the second three more (C1 to C3). The first circuit was
+then reviewed by probing its benches (D1 to D6), and the repaired OTA twice more before it was built into
+the macro (E1 to E7, then F1). Each table keeps the failing case, its severity, the fix, and the test or
+run in this repository that covers it. Where no test covers a case yet, the row says so. Figures named
+"in the recorded run" come from the run named in the README.
+
+Plan
+----
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +33,8 @@ covers a case yet, the row says so.
    * - R2
      - Settling budgeted as one pole. A two-pole loop at 80 MHz with 55 degrees settles too late.
      - serious
-     - Crossover and margin are sized together. The loop crosses over at 169 to 258 MHz with 61.8 to
-       68.8 degrees in the run recorded in doc/cpu_time.rst.
+     - Crossover and margin are sized together. The loop crosses over at 99 to 150 MHz with 74 to 83
+       degrees in the recorded run, no wider than settling needs (see D4).
      - ``loop`` and ``step`` at ss_hot and ss_cold. A comparison with a two-pole estimate is not written
        yet.
    * - R3
@@ -38,8 +43,8 @@ covers a case yet, the row says so.
      - No output reset. The open-loop OTA still moved on the top-plate kick of the new input, so the
        sampler gained a top-plate shorting switch (doc/notes/top-plate-kick.md).
      - ``step`` prints ``previous_sample_mv``, the output at the 50% point of phi2 against the previous
-       sample. It is 21 to 27 mV over the corners, not within the 20 mV the finding asks, and is listed
-       in signoff/pending.
+       sample. It is 16 to 21 mV over the corners in the recorded run, 21.4 mV at ff_cold, not within the
+       20 mV the finding asks there, and is listed in signoff/pending.
    * - R4
      - Load gates on a large resistor start with the loads off, or leave a slow doublet.
      - blocking
@@ -68,13 +73,14 @@ covers a case yet, the row says so.
    * - R8
      - 3:1 recycling mirrors put their pole too near the crossover.
      - serious
-     - 2:1 mirrors with 0.5 um gates.
+     - 2:1 mirrors with 0.5 um gates, at 4 uA/um since D1.
      - ``ota_ac`` and ``loop`` at every corner; ``trim`` for the untrimmed offset.
    * - R9
      - Slew current ignored the Miller capacitor.
      - serious
-     - Stage 2 carries about 0.6 mA a side into CL + Cc (2.4 pF); at 0.4 mA the step missed at ss_cold
-       (doc/notes/stage2-slew-headroom.md).
+     - Stage 2 carries about 0.6 mA a side into CL + Cc (3.2 pF); at 0.4 mA the step missed at ss_cold
+       (doc/notes/stage2-slew-headroom.md). The recycled clamp current drives the first stage both ways
+       while slewing (D2).
      - ``step`` at ss_hot with the full-scale step; power from ``thd`` at tt.
    * - R10
      - The CI run needed 82 to 114 CPU minutes.
@@ -102,3 +108,131 @@ covers a case yet, the row says so.
      - Held: the noise bench measures each gate's capacitance and its gain to the held output and adds
        their kT/C to the figure.
      - ``noise`` prints ``load_gate_uv``.
+
+First circuit
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At tt and 85 C the folding cascodes have 94 mV of vds against a 166 mV vdsat: 67.4 dB of gain,
+       21.8 ns of settling and 0.86 mV of held error.
+     - blocking
+     - vbnc is a copy of the stage-2 NMOS gate voltage plus 0.1 V, and the stage-2 NMOS has 0.13 um
+       gates, which lift o1 by about 80 mV (doc/notes/folding-cascode-headroom.md).
+     - Rows dc_gain_hot, settling_hot and sample_hold_hot at tt and 85 C, and dc_gain_fast_hot,
+       settling_fast_hot and sample_hold_fast_hot at ff, 85 C, vdd 1.08 V; ``make crossings``.
+   * - D2
+     - While slewing, a folding cascode carries no current for up to 10 ns and its folding node
+       charges to 1.02 V.
+     - serious
+     - NMOS diode clamps on the folding nodes, and their current mirrored into the first-stage output on
+       the same side (doc/notes/folding-node-lock-up.md). A cascode still cuts off for 4.5 to 6 ns, but
+       the first stage keeps driving its output.
+     - ``step`` prints ``fold_peak_v`` and ``slew_ns``; row settling. The comparison with a two-pole
+       estimate (R2) is not written yet.
+   * - D3
+     - The falling output slews at 34 V/us and the rising one at 87 V/us, the output common mode rises by
+       186 mV and is 36 mV off at the end of hold; the startup bench never meets a signal.
+     - serious
+     - The recycled clamp current gives the first stage its pull-up; narrower FVF shunt devices and larger
+       load-gate coupling; the CMFB refresh caps equal the sense caps (doc/notes/cmfb-start-residue.md).
+     - Rows cm_peak and cm_end on ``step``; ``startup`` with the full-scale alternating input.
+   * - D4
+     - Hold noise 343 uV at tt and 85 C, with stage 2 and the nulling resistors alone over the 169 uV left
+       for the hold part.
+     - serious
+     - Followers at four times the gm, the nulling resistor halved, Cc 3.2 pF. Four attempts after the
+       repair are recorded in doc/notes/hold-noise.md. The row is still missed and listed in
+       signoff/pending.
+     - ``noise`` at every corner at 85 C prints the total and the shares of its groups
+       (scripts/noise_groups.tcl, tests/noise_groups.test).
+   * - D5
+     - The first-stage common-mode loop has no stability bench.
+     - serious
+     - The OTA brings the loop's break point out as two ports (cn, cnk), joined above the OTA.
+     - ``cm1_loop`` at every corner; row cm1_gain_margin. Its loop gain stays 19 to 20 dB below unity, so it
+       never crosses over.
+   * - D6
+     - The step and thd benches reach their operating point only through the transient fallback.
+     - minor
+     - The transient benches start in the sampling phase (doc/notes/operating-point-fallback.md).
+     - No run log of the recorded run holds "Transient op".
+
+The project's own rows take their limits as follows. cm_peak is at most 100 mV, because the full-scale
+rising output (0.8 V) plus that deviation leaves the stage-2 PMOS its vdsat of about 0.18 V at a 1.08 V
+core supply. cm_end is at most 20 mV, because the next stage samples the held output on capacitors that
+match to about 1%, which turns 20 mV of common mode into 0.2 mV of differential error, a quarter of the
+10-bit quantizer's 0.78 mV step. cm1_gain_margin asks for 6 dB of gain margin. A loop whose gain stays
+below unity at every frequency cannot oscillate, and 6 dB covers the spread that the corners leave.
+
+Repaired OTA
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With a single-finger vbcm replica the startup bench never sees the output common mode within
+       10 mV of vcm at tt, ss_cold and ff_cold.
+     - blocking
+     - The replica has four fingers, fed by four copies of Mc, and its width centres the common mode
+       over the corners (doc/notes/vbcm-replica.md).
+     - Row startup; row cm_end.
+   * - E2
+     - At ff, 85 C, vdd 1.08 V, vddio 3.0 V the step does not settle and the held error is 0.93 mV.
+     - blocking
+     - Clamp-current recycling and the headroom of D1.
+     - Rows settling_fast_hot, sample_hold_fast_hot and dc_gain_fast_hot.
+   * - E3
+     - A folding cascode still carries no current for about 10 ns with the clamps alone.
+     - serious
+     - The clamp current is mirrored into o1 (see D2).
+     - ``step`` prints ``fold_peak_v`` and ``slew_ns``.
+   * - E4
+     - The single 0.14 um2 vbnc replica has 10 mV of threshold sigma, which costs up to 40 mV of cascode
+       margin over 30 samples at ff and 85 C.
+     - serious
+     - Four fingers, 0.57 um2 in all.
+     - Not covered by a mismatch run of the cascode margin. ``trim`` runs the whole macro over 20 samples.
+   * - E5
+     - vbnc recovers from the folding-node kick with a 15 ns time constant.
+     - minor
+     - A 0.6 pF decoupling capacitor and a 40 uA branch through 2.5 kohm. It now dips by 8 mV and
+       recovers in about 6 ns.
+     - ``step``.
+   * - E6
+     - The clamps leak 1 to 2.3 uA each when fast and hot.
+     - minor
+     - A 5 uA bleeder on each clamp mirror keeps the leakage out of o1 (0.1 uA remains).
+     - Rows cm_end and the fast-hot rows.
+   * - E7
+     - Noise unchanged at about 360 uV.
+     - serious
+     - See D4.
+     - ``noise``.
+   * - F1
+     - At ff, 85 C, vdd 1.08 V, vddio 3.0 V the output common mode ends each hold 10 to 14 mV below
+       vcm, so the startup criterion of 10 mV is never met there. The common mode drifts by about 10 mV between tt and
+       that point.
+     - serious
+     - None yet. The case is listed in signoff/pending with its figure.
+     - ``signoff sim signoff/hamsa.toml startup --corner ff_cold --at temp=85 --at vdd=1.08 --at vddio=3.0``
+       by hand. The startup bench is not part of ``make crossings``.
+
+The second review also found the folding cascodes 60 mV above vdsat at ff, 85 C and 1.08 V, short of the
+100 mV that D1 aims for, with every row met there; this is listed in signoff/pending too.
+

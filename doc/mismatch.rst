@@ -16,8 +16,8 @@ so no sample of this run is one of CI's. The target runs
 
 with the sample count, the seed and the number of samples at once taken from MISMATCH_SAMPLES,
 MISMATCH_SEED and SWEEP_JOBS in the Makefile (``make mismatch SWEEP_JOBS=2``). signoff takes no
-sample count below 2. One sample takes about 75 s of CPU time, so 50 samples at four at once take about
-16 minutes.
+sample count below 2. One sample takes about 60 s of CPU time (doc/cpu_time.rst), so 50 samples at
+four at once take about 13 minutes.
 
 Every sample must simulate and finish its search. scripts/collect.tcl reads each sample's own output
 and signoff's verdicts on the two rows. It writes build/mismatch/samples.csv, with the offset before and
@@ -26,80 +26,81 @@ printed no figures or fewer samples ran than were asked for. A missed row is mar
 not fail the target. The three-sigma bounds and the sigma are signoff's own figures for
 offset_untrimmed, and the script computes no statistic of its own.
 
-The run recorded below (2026-12-25, commit cb8135f) was made in a clone of that commit in which only the
-files of ``make crossings`` and ``make mismatch`` were added or changed, so the design is the commit's.
-It ran two samples at once and took 30 minutes of wall time and 60 minutes of CPU time. Every one of the
-50 samples simulated and finished its search. The largest offset after trim is 0.245 mV, within row
-offset_trimmed (at most 0.5 mV), with codes from 7 to 27. Before trim the sigma is 2.24 mV and the mean
-less and plus three sigma reach -6.86 and 6.61 mV, outside the 4 mV of the stretch row.
+The first run, on the first circuit (commit cb8135f), gave a sigma of 2.24 mV before trim and 0.245 mV
+after trim at worst. The run recorded below is on the repaired design (commit 9769486, design files as
+committed). It ran four samples at once beside the crossings sweep and took about 21 minutes of wall time.
+Every one of the 50 samples simulated and finished its search. The largest offset after trim is 0.257 mV,
+within row offset_trimmed (at most 0.5 mV), with codes from 4 to 27. Before trim the sigma is 1.89 mV
+and the mean less and plus three sigma reach -5.48 and 5.88 mV, still outside the 4 mV of the stretch row,
+though the wider followers chosen for noise brought them in from 6.9 mV.
 
 .. generated figures begin
 
-The figures below are from one run of ``make mismatch`` on 2026-12-25, at commit cb8135f, with uncommitted changes in the working tree. scripts/collect.tcl writes them into this document from the run's logs, and the next run replaces them.
+The figures below are from one run of ``make mismatch`` on 2026-12-25, at commit 9769486. scripts/collect.tcl writes them into this document from the run's logs, and the next run replaces them.
 
 =========================================  ===========  =======================================================
 Figure                                     Value        Row
 =========================================  ===========  =======================================================
 Samples (seed 1000)                        50
-Offset before trim, mean less three sigma  -6.8586 mV   **missed** offset_untrimmed (at least -4, at most 4 mV)
-Offset before trim, mean plus three sigma  6.6085 mV    **missed** offset_untrimmed (at least -4, at most 4 mV)
-Offset before trim, sigma                  2.24 mV
-Offset after trim, largest                 0.245379 mV  met offset_trimmed (at most 0.5 mV)
+Offset before trim, mean less three sigma  -5.4826 mV   **missed** offset_untrimmed (at least -4, at most 4 mV)
+Offset before trim, mean plus three sigma  5.8839 mV    **missed** offset_untrimmed (at least -4, at most 4 mV)
+Offset before trim, sigma                  1.89 mV
+Offset after trim, largest                 0.256541 mV  met offset_trimmed (at most 0.5 mV)
 =========================================  ===========  =======================================================
 
 ========  ===============  ==============  ====
 Sample    Before trim, mV  After trim, mV  Code
 ========  ===============  ==============  ====
-10000001  2.99593          0.14085         10
-10000002  0.882757         0.0173519       14
-10000003  4.76364          0.235748        7
-10000004  3.302            0.0696656       9
-10000005  -2.10024         0.0425454       20
-10000006  -1.74455         0.216856        19
-10000007  -0.563516        0.0760187       17
-10000008  -0.622452        0.171421        17
-10000009  0.574629         0.106924        15
-10000010  -2.54125         0.120742        21
-10000011  -0.312848        0.211242        17
-10000012  -0.365795        0.0712578       17
-10000013  1.46985          0.179052        13
-10000014  0.659066         0.174084        15
-10000015  -0.162853        0.162853        16
-10000016  -2.92197         0.0147315       22
-10000017  0.702823         0.184884        15
-10000018  -0.30644         0.15597         17
-10000019  -2.67474         0.159122        22
-10000020  -4.87167         0.124872        26
-10000021  0.15491          0.15491         16
-10000022  -0.318509        0.198993        17
-10000023  2.17475          0.236495        12
-10000024  3.5525           0.106244        9
-10000025  -0.179663        0.179663        16
-10000026  4.55995          0.153503        7
-10000027  -0.533581        0.0551409       17
-10000028  -6.0014          0.0821208       27
-10000029  2.50623          0.19715         11
-10000030  0.865136         0.207583        14
-10000031  -2.52437         0.0743291       21
-10000032  2.12935          0.234359        12
-10000033  2.25474          0.182879        11
-10000034  -1.04188         0.0586941       18
-10000035  0.0878882        0.0878882       16
-10000036  -0.943455        0.0732239       18
-10000037  0.259121         0.230739        15
-10000038  -3.52743         0.1719          23
-10000039  -0.174719        0.174719        16
-10000040  -1.151           0.18348         18
-10000041  -2.28545         0.245379        21
-10000042  0.345443         0.0837397       15
-10000043  -2.34774         0.110756        21
-10000044  -0.575748        0.0262341       17
-10000045  -1.68442         0.0688569       20
-10000046  -1.0683          0.0228728       18
-10000047  2.99785          0.104281        10
-10000048  -0.65336         0.178332        17
-10000049  -1.66724         0.216727        19
-10000050  2.37572          0.16065         11
+10000001  1.48745          0.0994791       13
+10000002  -1.28767         0.210741        18
+10000003  0.833587         0.197426        14
+10000004  -2.50101         0.126827        21
+10000005  -0.791661        0.161694        18
+10000006  1.16162          0.119431        14
+10000007  0.415312         0.0286916       15
+10000008  -3.41285         0.148178        23
+10000009  0.532401         0.00896192      15
+10000010  -1.1198          0.205167        18
+10000011  -1.37909         0.223712        19
+10000012  1.59922          0.192612        13
+10000013  0.22357          0.22357         16
+10000014  0.207719         0.207719        16
+10000015  0.112934         0.112934        16
+10000016  0.178917         0.178917        16
+10000017  1.41699          0.0330283       13
+10000018  3.72761          0.115006        9
+10000019  1.41141          0.139456        13
+10000020  3.29442          0.0317851       9
+10000021  0.631407         0.125469        15
+10000022  -1.31302         0.128608        19
+10000023  1.04851          0.07659         14
+10000024  -0.290032        0.202377        17
+10000025  2.89198          0.256541        10
+10000026  -1.09524         0.0109333       18
+10000027  5.44992          0.160377        4
+10000028  2.27783          0.0158055       11
+10000029  0.760906         0.198095        15
+10000030  -0.239609        0.228876        17
+10000031  -0.675621        0.15828         17
+10000032  1.72546          0.157335        13
+10000033  0.0865409        0.0865409       16
+10000034  -1.7979          0.154692        20
+10000035  -0.11722         0.11722         16
+10000036  -2.99934         0.200036        22
+10000037  -5.47561         0.0315305       27
+10000038  -1.83409         0.100878        20
+10000039  0.362725         0.154656        15
+10000040  0.860081         0.163979        14
+10000041  -1.42058         0.131417        19
+10000042  1.65071          0.184038        13
+10000043  -1.48625         0.107192        19
+10000044  1.261            0.216346        14
+10000045  2.10364          0.0861395       12
+10000046  0.356521         0.165367        15
+10000047  -1.54814         0.0590733       19
+10000048  2.02317          0.146418        12
+10000049  0.0303111        0.0303111       16
+10000050  0.693523         0.199607        15
 ========  ===============  ==============  ====
 
 .. generated figures end

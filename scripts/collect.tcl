@@ -117,8 +117,14 @@ proc figure_list {text} {
 }
 
 # one signoff sim output: its figure lines, its rows, and whatever failed
+# signoff sim adds the temp and vdd points of rows meant for other corners to every corner it runs;
+# a crossing is its own corner alone, so those runs and their verdicts are left out
+proc other_point {where} {
+    return [regexp {(^|\s)(temp|vdd)=} $where]
+}
+
 proc read_run {log status bench corner} {
-    set run [dict create lines {} rows {} failures {}]
+    set run [dict create lines {} rows {} failures {} missed_elsewhere 0]
     set ended 0
     set count 0
     foreach line [split [read_text $log] \n] {
@@ -143,10 +149,19 @@ proc read_run {log status bench corner} {
             if {![regexp {^ (\S+)(?: (\S+))? \(([^)]*)\) at (.*)$} $rest -> value unit limit where]} {
                 fail "$log line $count is not a row verdict: [string range $line 0 99]"
             }
+            if {[other_point $where]} {
+                if {$verdict eq "missed"} {
+                    dict set run missed_elsewhere 1
+                }
+                continue
+            }
             dict lappend run rows [dict create row $row verdict $verdict value $value unit $unit limit $limit where $where]
             continue
         }
         if {[regexp "^${bench} ${corner}(| \[^:\]*): (.*)\$" $line -> label text]} {
+            if {[other_point $label]} {
+                continue
+            }
             set figures [figure_list $text]
             if {[llength $figures] == 0} {
                 dict lappend run failures $text
@@ -172,7 +187,7 @@ proc read_run {log status bench corner} {
     }
     if {$status ni {0 1}} {
         dict lappend run failures "signoff sim ended with status $status"
-    } elseif {$status == 1 && !$missed && [llength [dict get $run failures]] == 0} {
+    } elseif {$status == 1 && !$missed && ![dict get $run missed_elsewhere] && [llength [dict get $run failures]] == 0} {
         dict lappend run failures "signoff sim ended with status 1 and no missed row"
     }
     return $run

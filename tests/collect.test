@@ -244,6 +244,29 @@ test crossings-2.11 {two runs in one log} -body {
     list $status [string match "*more than one run*" $output]
 } -result {1 1}
 
+test crossings-1.5 {points that rows for other corners add are left out} -body {
+    set where [folder points]
+    configuration $where
+    set text "step fast temp=85 vddio=3.0: settle_ns=25.5, hold_error_mv=0.5\nrow settling, missed on the schematic: 25.5 ns (at most 20) at fast temp=85 vddio=3.0\n$step_missed"
+    set step [run_log $where step fast 1 $text]
+    lassign [crossings $where $step] status output
+    list $status [slurp [file join $where out figures.csv]]
+} -result {0 {crossing,bench,figure,value,verdict,rows
+fast,step,settle_ns,21.845,missed,settling settling_split
+fast,step,hold_error_mv,1.4889,missed,sample_hold
+fast,step,atend,-0.39856..0.39925,,
+}}
+
+test crossings-1.6 {status 1 from a left-out point alone is explained} -body {
+    set where [folder pointstatus]
+    configuration $where
+    set ota [run_log $where ota_ac fast 1 "ota_ac fast vddio=3.0: dc_gain_db=81.018\nrow dc_gain, met on the schematic: 81.0177 dB (at least 70) at fast vddio=3.0\nrow dc_gain, missed on the schematic: 65 dB (at least 70) at fast temp=85 vdd=1.08 vddio=3.0\nNot a sign-off. Schematic of ota\n"]
+    lassign [crossings $where $ota] status output
+    list $status [slurp [file join $where out figures.csv]]
+} -result {0 {crossing,bench,figure,value,verdict,rows
+fast,ota_ac,dc_gain_db,81.018,met,dc_gain
+}}
+
 test crossings-2.12 {a row on a figure that the run did not print} -body {
     set where [folder unprinted]
     configuration $where

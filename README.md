@@ -4,7 +4,10 @@ HAMSA is a 20 MS/s fully differential flip-around sample-and-hold hard macro on 
 of a column-readout ADC. Each side samples its input on a 1 pF cap_cmim with bottom-plate sampling, and in
 hold the capacitor is flipped around a two-stage OTA, so the gain is one. The OTA's first stage is a class-AB
 recycling folded cascode whose PMOS loads are driven, through quasi-floating gates, by the flipped voltage
-followers that bias the input quad. A Miller-compensated common-source stage follows. The core runs from
+followers that bias the input quad. A Miller-compensated common-source stage follows. The folding cascodes
+are biased from a copy of the stage-2 gate level, so they stay saturated from 0 to 85 C, and while the OTA
+slews, the current that a folding node cannot sink is clamped and mirrored into the first-stage output, so
+both outputs are driven. The core runs from
 1.08 to 1.32 V on sg13_lv devices; the switches that carry signal are sg13_hv NMOS driven from the 3.0 to
 3.6 V I/O rail through level shifters.
 
@@ -63,6 +66,11 @@ The table is signoff's spec/table.md from `bash .ci/run` on a clean clone of thi
 `make test` runs the project's own tests (tests/) and then `signoff run` on every configuration in signoff/.
 `bash .ci/run` installs what the tests need and calls `make test`.
 
+Two longer runs stay outside CI and record their figures, failures too. `make crossings` runs the step,
+loop and AC benches and every block bench at the crossings of the specified ranges and writes
+doc/crossings.rst. `make mismatch` runs the trim bench over 50 mismatch samples with a seed other than CI's
+and writes doc/mismatch.rst. `make blocks` runs the block benches at typical.
+
 The project needs the sign-off command `signoff` on the PATH, with ngspice, xschem and the IHP SG13G2 kit
 under $PDK_ROOT. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that fails is listed in signoff/pending, which `make test` prints at the end.
@@ -73,8 +81,8 @@ means that everything that fails is listed in signoff/pending, which `make test`
 | --- | --- |
 | xschem/ | one schematic for each leaf: ota, cmfb, bias, trim_dac, level_shifter, sampler |
 | spice/hamsa.spice | the hand-written levels above the leaves: hamsa_core and hamsa |
-| benches/ | the ngspice benches named by the specification rows, and block benches in benches/blocks |
-| scripts/ | the THD post-processor (Tcl) and the production trim routine (Python) |
-| signoff/ | the configuration, the locked limits and the list of open items |
-| tests/ | tests of the two scripts, and the planted faults in tests/faults |
-| doc/ | the design review table, bench CPU times and notes on design failures |
+| benches/ | the ngspice benches named by the specification rows and the project's own rows (cm1_loop breaks the first-stage common-mode loop), and block benches in benches/blocks |
+| scripts/ | the THD post-processor, the noise-group sums and the crossing and mismatch collector (Tcl), and the production trim routine (Python) |
+| signoff/ | the configuration, the locked limits (the OTA's is for the drawn OTA, not built yet), the list of open items, and in signoff/crossings the crossing corners |
+| tests/ | tests of the scripts, and the planted faults in tests/faults |
+| doc/ | the design review table, bench CPU times, the crossing and mismatch records, and notes on design failures |

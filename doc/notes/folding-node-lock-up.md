@@ -13,4 +13,4 @@ In a recycling folded cascode with class-AB inputs, the sink on a folding node i
 
 Attempts on the way, each a `signoff sim ... step` run at tt and ss_cold: a stronger first-stage common-mode loop alone slowed settling to 19.8 ns, because its nonlinear sense pair reacts to the large differential swing of o1. A pull-down copied from the clamp straight to the opposite output slowed settling too, because it kept pulling for as long as the folding node stayed clamped. Low-threshold long-channel clamps let the folding node rise higher (0.85 to 1.0 V).
 
-With the clamp current recycled, the step at ss_cold settles in 10.7 ns and the output common mode peaks 25 to 60 mV from vcm over the corners. The step bench prints fold_peak_v, slew_ns, cm_peak_mv and cm_end_mv. The rows cm_peak and cm_end hold the common mode.
+With the clamp current recycled, the step at ss_cold settles in 11.0 ns and the output common mode peaks 23 to 58 mV from vcm over the corners, in the run named in the README. The step bench prints fold_peak_v, slew_ns, cm_peak_mv and cm_end_mv. The rows cm_peak and cm_end hold the common mode.

@@ -9,7 +9,7 @@ common-mode loop and the differential error followed it.
 ## Fix
 Stage 2 now carries about 0.6 mA a side (45 um NMOS and 90 um PMOS output devices in place of 30 um and 60 um),
 and the first-stage common-mode loop's sense and reference pairs are twice as wide, which also halved the
-spread of the output common mode over the corners. Settling at ss_cold is now 18.0 ns in the run of `bash .ci/run` named in the README.
+spread of the output common mode over the corners. Settling at ss_cold was then 18.0 ns in the CI run of that stage of the design (commit aca3857). The one-sided slewing that remained is the subject of doc/notes/folding-node-lock-up.md.
 A stronger first-stage common-mode loop alone (attempt with 2u pairs and 3:1 sinks at the old stage-2
 current) made settling worse, at 21.8 ns.
 
