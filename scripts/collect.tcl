@@ -5,17 +5,7 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    if {![file isfile $path]} {
-        fail "no file $path"
-    }
-    if {[catch {open $path r} channel]} {
-        fail "cannot open $path: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [info script]] text_file.tcl]
 
 proc write_text {path text} {
     set part $path.part
@@ -342,13 +332,7 @@ proc crossings {arguments} {
         append rst "$crossing\n[string repeat ~ [string length $crossing]]\n\n"
         append rst [rst_table {Bench Figure Value Row} [dict get $tables $crossing]]
     }
-    set out [dict get $values out]
-    file mkdir $out
-    write_text [file join $out figures.csv] $csv
-    write_text [file join $out figures.rst] $rst
-    if {$failed} {
-        fail "a run failed to simulate; see [file join $out figures.csv]"
-    }
+    write_results [dict get $values out] figures.csv $csv $rst $failed "a run failed to simulate"
 }
 
 # one sample's command log holds only its figures
@@ -467,12 +451,16 @@ proc mismatch {arguments} {
     append rst [rst_table {Figure Value Row} $summary]
     append rst [rst_table {Sample {Before trim, mV} {After trim, mV} Code} $table]
 
-    set out [dict get $values out]
+    write_results [dict get $values out] samples.csv $csv $rst $failed "a sample failed"
+}
+
+# the table and the document fragment are written even when the target fails, so the failure is recorded
+proc write_results {out csv_name csv rst failed failure} {
     file mkdir $out
-    write_text [file join $out samples.csv] $csv
+    write_text [file join $out $csv_name] $csv
     write_text [file join $out figures.rst] $rst
     if {$failed} {
-        fail "a sample failed; see [file join $out samples.csv]"
+        fail "$failure; see [file join $out $csv_name]"
     }
 }
 

@@ -5,16 +5,10 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [info script]] text_file.tcl]
+
 proc read_lines {path what} {
-    if {![file isfile $path]} {
-        fail "no $what file $path"
-    }
-    if {[catch {open $path r} channel]} {
-        fail "cannot open $path: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    return [split $text \n]
+    return [split [read_text $path $what] \n]
 }
 
 # one group a line: its name, then glob patterns of instance paths

@@ -5,6 +5,8 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [info script]] text_file.tcl]
+
 proc whole_number {name value minimum} {
     if {![string is integer -strict $value] || $value < $minimum} {
         fail "$name must be a whole number of at least $minimum, not '$value'"
@@ -13,14 +15,7 @@ proc whole_number {name value minimum} {
 }
 
 proc read_samples {path} {
-    if {![file isfile $path]} {
-        fail "no sample file $path"
-    }
-    if {[catch {open $path r} channel]} {
-        fail "cannot open $path: $channel"
-    }
-    set text [read $channel]
-    close $channel
+    set text [read_text $path sample]
 
     set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
     set samples {}
