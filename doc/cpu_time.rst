@@ -59,4 +59,6 @@ and 13.0 minutes of wall time on this machine: 675 s for the specification rows 
 faults. That is over the plan's budget of 50 CPU minutes, mostly for startup (19 minutes) and trim
 (19 minutes), and about 29 minutes of wall time on a 2-core machine.
 
-The CI run named in the README gives the wall time of the whole of ``bash .ci/run``.
+The CI run named in the README (``bash .ci/run`` on a clean clone of commit 7a41d0e with an empty
+HOME, signoff on all 8 cores) took 534 s for ``make test``: 484 s for the specification rows and 45 s
+for the faults, the rest for netlisting and the unit tests.

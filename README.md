@@ -40,25 +40,34 @@ both outputs are driven. The core runs from
 
 ## Results
 
-The table is signoff's spec/table.md from `bash .ci/run` on a clean clone of this repository (2026-12-25, commit aca3857), at the four corners tt, ss_hot, ss_cold and ff_cold. Every figure is from the schematic netlists, since no block is drawn yet. The noise row and the model row are open and listed in signoff/pending; the offset before trim is a stretch row.
+The table is signoff's spec/table.md from `bash .ci/run` on a clean clone of this repository (2026-12-25, commit 7a41d0e), with an empty HOME. Every figure is from the schematic netlists, since no block is drawn yet. The noise row and the model row are open and listed in signoff/pending, and the offset before trim is a stretch row. The last nine rows are the project's own: the hot and fast-hot cases of design review D1, the output common mode of D3 and the first-stage common-mode loop of D5. Their limits are derived in doc/design_review.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA DC gain, differential, open loop | at least 70 | 73.978 | dB | ss_hot | 73.978 | 79.543 | met on the schematic |
-| Phase margin of the hold configuration, 1 pF a side | at least 55 | 61.783 | deg | ff_cold | 61.783 | 68.776 | met on the schematic |
-| 0.8 V differential step to 0.1% of its ideal value, from the start of hold | at most 20 | 17.976 | ns | ss_cold | 12.056 | 17.976 | met on the schematic |
-| Held value against the sampled input at the end of hold, typical | at most 0.8 | 0.5537 | mV | tt | 0.5537 | 0.5537 | met on the schematic |
-| Held value against the sampled input at the end of hold | at most 0.8 | 0.5593 | mV | ff_cold | 0.3488 | 0.5593 | met on the schematic |
-| 0.8 V differential step to 0.1%, slow and cold with vdd 1.08 V and vddio 3.6 V | at most 20 | 17.829 | ns | ss_cold vddio=3.6 | 17.829 | 17.829 | met on the schematic |
-| Held value against the sampled input, slow and cold with vdd 1.08 V and vddio 3.6 V | at most 0.8 | 0.2224 | mV | ss_cold vddio=3.6 | 0.2224 | 0.2224 | met on the schematic |
-| Input offset after the trim search, every mismatch sample, typical | at most 0.5 | 0.26424 | mV | tt sample 17 | 0.0054457 | 0.26424 | met on the schematic |
-| Input offset before trim, mean plus and minus three sigma, typical | at least -4, at most 4 | -6.72 | mV | tt, 3sigma of 20 samples | -6.72 | 6.1516 | missed on the schematic (stretch) |
-| THD of the held samples, 0.8 Vpp differential sine near 1 MHz, coherent | at most -60 | -104.65 | dBc | ss_hot | -111.8 | -104.65 | met on the schematic |
-| Sampled noise in hold, rms differential, at 85 C: OTA part from .noise plus kT/C | at most 200 | 367.17 | uV | ff_cold temp=85 | 352.5 | 367.17 | missed on the schematic |
-| Power from both rails while sampling the THD sine at 20 MS/s | at most 3.5 | 2.408 | mW | tt | 2.408 | 2.408 | met on the schematic |
+| OTA DC gain, differential, open loop | at least 70 | 73.683 | dB | ss_hot | 73.683 | 77.618 | met on the schematic |
+| Phase margin of the hold configuration, 1 pF a side | at least 55 | 74.21 | deg | ff_cold | 74.21 | 82.561 | met on the schematic |
+| 0.8 V differential step to 0.1% of its ideal value, from the start of hold | at most 20 | 14.334 | ns | ss_hot | 7.4362 | 14.334 | met on the schematic |
+| Held value against the sampled input at the end of hold, typical | at most 0.8 | 0.5233 | mV | tt | 0.5233 | 0.5233 | met on the schematic |
+| Held value against the sampled input at the end of hold | at most 0.8 | 0.7118 | mV | ss_hot | 0.4762 | 0.7118 | met on the schematic |
+| 0.8 V differential step to 0.1%, slow and cold with vdd 1.08 V and vddio 3.6 V | at most 20 | 11.009 | ns | ss_cold vddio=3.6 | 11.009 | 11.009 | met on the schematic |
+| Held value against the sampled input, slow and cold with vdd 1.08 V and vddio 3.6 V | at most 0.8 | 0.4253 | mV | ss_cold vddio=3.6 | 0.4253 | 0.4253 | met on the schematic |
+| Input offset after the trim search, every mismatch sample, typical | at most 0.5 | 0.2535 | mV | tt sample 17 | 0.01568 | 0.2535 | met on the schematic |
+| Input offset before trim, mean plus and minus three sigma, typical | at least -4, at most 4 | 5.4092 | mV | tt, 3sigma of 20 samples | -5.0089 | 5.4092 | missed on the schematic (stretch) |
+| THD of the held samples, 0.8 Vpp differential sine near 1 MHz, coherent | at most -60 | -107.38 | dBc | ss_hot | -114.03 | -107.38 | met on the schematic |
+| Sampled noise in hold, rms differential, at 85 C: OTA part from .noise plus kT/C | at most 200 | 255.49 | uV | ff_cold temp=85 | 232.82 | 255.49 | missed on the schematic |
+| Power from both rails while sampling the THD sine at 20 MS/s | at most 3.5 | 2.6473 | mW | tt | 2.6473 | 2.6473 | met on the schematic |
 | Model's settling time to 0.1% against the transistors', same corner | at most 10 |  | % |  |  |  | not measured |
-| Phase margin of the common-mode loop in hold | at least 45 | 95.978 | deg | ss_hot | 95.978 | 96.619 | met on the schematic |
-| From the end of the supply ramp until the output common mode stays within 10 mV of vcm | at most 2 | 0.2479 | us | ss_cold | 0.0979 | 0.2479 | met on the schematic |
+| Phase margin of the common-mode loop in hold | at least 45 | 92.543 | deg | ff_cold | 92.543 | 93.788 | met on the schematic |
+| From the end of the supply ramp until the output common mode stays within 10 mV of vcm | at most 2 | 0.0979 | us | ss_hot | 0 | 0.0979 | met on the schematic |
+| OTA DC gain, typical at 85 C | at least 70 | 72.978 | dB | tt temp=85 | 72.978 | 72.978 | met on the schematic |
+| 0.8 V differential step to 0.1%, typical at 85 C | at most 20 | 8.1157 | ns | tt temp=85 | 8.1157 | 8.1157 | met on the schematic |
+| Held value against the sampled input, typical at 85 C | at most 0.8 | 0.6205 | mV | tt temp=85 | 0.6205 | 0.6205 | met on the schematic |
+| OTA DC gain, fast at 85 C with vdd 1.08 V | at least 70 | 71.374 | dB | ff_cold temp=85 vdd=1.08 | 71.374 | 71.374 | met on the schematic |
+| 0.8 V differential step to 0.1%, fast at 85 C with vdd 1.08 V and vddio 3.0 V | at most 20 | 8.965 | ns | ff_cold temp=85 vdd=1.08 vddio=3.0 | 8.965 | 8.965 | met on the schematic |
+| Held value against the sampled input, fast at 85 C with vdd 1.08 V and vddio 3.0 V | at most 0.8 | 0.7695 | mV | ff_cold temp=85 vdd=1.08 vddio=3.0 | 0.7695 | 0.7695 | met on the schematic |
+| Peak output common-mode deviation from vcm during the hold of a 0.8 V step | at most 100 | 58.451 | mV | ff_cold | 22.589 | 58.451 | met on the schematic |
+| Output common-mode error at the end of hold | at most 20 | 10.406 | mV | ss_cold | 1.8224 | 10.406 | met on the schematic |
+| Largest loop gain of the first-stage common-mode loop in hold; below 0 dB it cannot oscillate | at most -6 | -18.967 | dB | ff_cold | -20.257 | -18.967 | met on the schematic |
 
 ## Use
 
