@@ -31,7 +31,7 @@ vphi2 phi2_src 0 pwl(0 0 26n 0 26.1n {vdd} 48n {vdd} 48.1n 0 76n 0 76.1n {vdd} 9
 .ic v(xdut.topp)=0.4 v(xdut.topn)=0.4 v(voutp)=0.6 v(voutn)=0.6
 
 * cmfb starts at vbcm, its steady level with the outputs at vcm; the cmfb switched capacitors
-* lose only a third of a start-up error each period, so a fixed .ic would still show in holds 3 to 5
+* remove only half of a start-up error each period, so a fixed .ic would still show in holds 3 to 5
 bcmfbstart xdut.cmfb 0 i={1m*(v(xdut.cmfb) - v(xdut.xcore.vbcm))*(time < 0.5n ? 1 : 0)}
 .ic v(xdut.gp)={vdd-0.55} v(xdut.gn)={vdd-0.55}
 
