@@ -1,7 +1,6 @@
 hamsa cm1_loop: first-stage common-mode loop of the hold configuration, broken at the sink gates
 
 .include benches/hold.inc
-.param cdm=1
 
 .control
 let peak_worst = -1000
@@ -9,6 +8,9 @@ let peak_worst = -1000
 foreach code 16 15
   alterparam code=$code
   reset
+  * only this loop's probe is driven; the output probes of hold.inc idle
+  alter vprobep acmag=0
+  alter vproben acmag=0
   alter vprobec acmag=1
   alter iprobec acmag=0
   ac dec 20 1k 3g

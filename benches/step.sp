@@ -63,13 +63,13 @@ while k < 6
   meas tran previous find ind at=$&tprevious
   meas tran atstart find outd at=$&tstart
   meas tran atend find outd at=$&tend
+  let inhold = (time ge tstart) * (time le tend)
   * last time in the hold at which the error is 0.1% of the step or more
-  let late = (time ge tstart) * (time le tend) * (abs(outd - sampled) ge 0.8m) * time
+  let late = inhold * (abs(outd - sampled) ge 0.8m) * time
   let settle = max(vecmax(late) - tstart, 0)
   * large-signal part: last time the error is 5% of the step or more
-  let slewing = (time ge tstart) * (time le tend) * (abs(outd - sampled) ge 40m) * time
+  let slewing = inhold * (abs(outd - sampled) ge 40m) * time
   let slew_worst = max(slew_worst, max(vecmax(slewing) - tstart, 0))
-  let inhold = (time ge tstart) * (time le tend)
   let cm_peak_worst = max(cm_peak_worst, vecmax(inhold*cmerr))
   let fold_peak_worst = max(fold_peak_worst, vecmax(inhold*foldmax))
   meas tran cmatend find cmerr at=$&tend
