@@ -1,17 +1,22 @@
 CELLS := ota cmfb bias trim_dac level_shifter sampler
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LAYOUTS := ota bias
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists step blocks test unit signoff clean
+.PHONY: all netlists layout step blocks test unit signoff clean
 
-all: netlists step
+all: netlists layout step
 
 netlists: $(NETLISTS)
+
+layout: $(GDS)
 
 # xschem writes the top cell as comments; make it a real subcircuit
 build/xschem/%.spice: xschem/%.sch
@@ -21,7 +26,13 @@ build/xschem/%.spice: xschem/%.sch
 	rm -rf build/xschem/tmp.$*
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-step: netlists
+# magic is run from the project root, where no stale .mag may lie
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	@grep -a -E 'area =|centroid offset =' build/gds/$*.log
+
+step: netlists layout
 	signoff sim signoff/hamsa.toml step --corner tt
 
 # block benches at typical, by hand; signoff runs none of them
@@ -41,11 +52,11 @@ unit:
 	python3 -m pytest -q tests
 
 # the open items print whatever the verdict
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: netlists unit signoff
+test: netlists layout unit signoff
 
 clean:
 	rm -rf build
@@ -71,7 +82,7 @@ RUN_NAME = -date $(shell date -u +%Y-%m-%d) -commit $(shell git rev-parse --shor
 
 .PHONY: crossings crossing-runs mismatch
 
-crossings: netlists
+crossings: netlists layout
 	rm -rf build/crossings
 	$(MAKE) -j$(SWEEP_JOBS) crossing-runs
 	@status=0; \
@@ -92,7 +103,7 @@ build/crossings/%.log:
 	    -j 1 --out build/crossings/$* > $@ 2>&1; \
 	echo $$? > build/crossings/$*.status
 
-mismatch: netlists
+mismatch: netlists layout
 	rm -rf build/mismatch
 	@mkdir -p build/mismatch
 	signoff sim signoff/hamsa.toml trim --corner tt --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) \

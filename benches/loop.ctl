@@ -37,7 +37,9 @@ foreach code 16 15
   meas ac fc when tdb=0 fall=1
   meas ac phc find tph when tdb=0 fall=1
   meas ac lowgain find tdb at=1k
-  let pm_worst = min(pm_worst, 180 + phc)
+  * cph can gain a whole turn across a sharp doublet, so the crossover phase is taken in (-360, 0]
+  let phc_turn = phc - 360*ceil(phc/360)
+  let pm_worst = min(pm_worst, 180 + phc_turn)
   let fc_worst = min(fc_worst, fc)
   let gain_worst = min(gain_worst, lowgain)
 end

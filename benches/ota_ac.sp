@@ -49,8 +49,8 @@ print op_out_diff_mv op_out_cm_mv op_in_cm_mv
 ac dec 10 1 10g
 let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
 meas ac dc_gain_db find gain at=10
-meas ac unity_mhz when gain=0 fall=1
-let gbw_mhz = unity_mhz/1e6
+meas ac unity_hz when gain=0 fall=1
+let gbw_mhz = unity_hz/1e6
 print gbw_mhz
 .endc
 

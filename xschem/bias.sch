@@ -111,22 +111,6 @@ C {lab_pin.sym} 2780 0 0 0 {name=l62 lab=ibias}
 C {lab_pin.sym} 2820 30 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 2820 0 0 0 {name=l64 lab=vss}
 T {about 3 uA: the dac step is 0.5 mV at the macro input} 2840 -60 0 0 0.15 0.15 {}
-T {wire loads} 0 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 670 0 0 {name=l65 lab=ibias}
-C {lab_pin.sym} 0 730 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 700 0 0 {name=Cw2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 670 0 0 {name=l67 lab=vbnc}
-C {lab_pin.sym} 200 730 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=Cw3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 670 0 0 {name=l69 lab=vbpc}
-C {lab_pin.sym} 400 730 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 700 0 0 {name=Cw4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 670 0 0 {name=l71 lab=vcmi}
-C {lab_pin.sym} 600 730 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 700 0 0 {name=Cw5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 670 0 0 {name=l73 lab=iref}
-C {lab_pin.sym} 800 730 0 0 {name=l74 lab=vss}
 C {iopin.sym} -400 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -760 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -720 0 0 {name=p3 lab=ibias}

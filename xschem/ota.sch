@@ -170,18 +170,18 @@ C {lab_pin.sym} 420 670 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 380 700 0 0 {name=l114 lab=cs}
 C {lab_pin.sym} 420 730 0 0 {name=l115 lab=cn}
 C {lab_pin.sym} 420 700 0 0 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=Mnd l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=Mnd l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l117 lab=cn}
 C {lab_pin.sym} 780 1000 0 0 {name=l118 lab=cn}
 C {lab_pin.sym} 820 1030 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 820 1000 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=Mkp l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=Mkp l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l121 lab=foldp}
 C {lab_pin.sym} 1180 1000 0 0 {name=l122 lab=cnk}
 C {lab_pin.sym} 1220 1030 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1220 1000 0 0 {name=l124 lab=vss}
 T {each sink and source carries twice one sense device's current; l 0.5u keeps it saturated at 0.2 V} 1240 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Mkn l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Mkn l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 970 0 0 {name=l125 lab=foldn}
 C {lab_pin.sym} 1580 1000 0 0 {name=l126 lab=cnk}
 C {lab_pin.sym} 1620 1030 0 0 {name=l127 lab=vss}
@@ -224,64 +224,6 @@ C {lab_pin.sym} 3500 830 0 0 {name=l150 lab=mn}
 C {sg13g2_pr/rppd.sym} 3500 1000 0 0 {name=Rzn w=2e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3500 970 0 0 {name=l151 lab=mn}
 C {lab_pin.sym} 3500 1030 0 0 {name=l152 lab=outn}
-T {wire loads} 0 1300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1370 0 0 {name=l153 lab=o1p}
-C {lab_pin.sym} 0 1430 0 0 {name=l154 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1400 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 1370 0 0 {name=l155 lab=o1n}
-C {lab_pin.sym} 200 1430 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1400 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 1370 0 0 {name=l157 lab=foldp}
-C {lab_pin.sym} 400 1430 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1400 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 1370 0 0 {name=l159 lab=foldn}
-C {lab_pin.sym} 600 1430 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1400 0 0 {name=Cw5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 1370 0 0 {name=l161 lab=xp}
-C {lab_pin.sym} 800 1430 0 0 {name=l162 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1400 0 0 {name=Cw6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 1370 0 0 {name=l163 lab=xn}
-C {lab_pin.sym} 1000 1430 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=Cw7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 1370 0 0 {name=l165 lab=outp}
-C {lab_pin.sym} 1200 1430 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 1400 0 0 {name=Cw8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 1370 0 0 {name=l167 lab=outn}
-C {lab_pin.sym} 1400 1430 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1400 0 0 {name=Cw9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 1370 0 0 {name=l169 lab=gp}
-C {lab_pin.sym} 1600 1430 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 1400 0 0 {name=Cw10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1800 1370 0 0 {name=l171 lab=gn}
-C {lab_pin.sym} 1800 1430 0 0 {name=l172 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 1400 0 0 {name=Cw11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 1370 0 0 {name=l173 lab=yp}
-C {lab_pin.sym} 2000 1430 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 1400 0 0 {name=Cw12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2200 1370 0 0 {name=l175 lab=yn}
-C {lab_pin.sym} 2200 1430 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 1400 0 0 {name=Cw13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 1370 0 0 {name=l177 lab=da}
-C {lab_pin.sym} 2400 1430 0 0 {name=l178 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 1400 0 0 {name=Cw14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2600 1370 0 0 {name=l179 lab=dc}
-C {lab_pin.sym} 2600 1430 0 0 {name=l180 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 1400 0 0 {name=Cw15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2800 1370 0 0 {name=l181 lab=sp}
-C {lab_pin.sym} 2800 1430 0 0 {name=l182 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3000 1400 0 0 {name=Cw16 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3000 1370 0 0 {name=l183 lab=sn}
-C {lab_pin.sym} 3000 1430 0 0 {name=l184 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3200 1400 0 0 {name=Cw17 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3200 1370 0 0 {name=l185 lab=cs}
-C {lab_pin.sym} 3200 1430 0 0 {name=l186 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3400 1400 0 0 {name=Cw18 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3400 1370 0 0 {name=l187 lab=cn}
-C {lab_pin.sym} 3400 1430 0 0 {name=l188 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3600 1400 0 0 {name=Cw19 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3600 1370 0 0 {name=l189 lab=cmfb}
-C {lab_pin.sym} 3600 1430 0 0 {name=l190 lab=vss}
 C {iopin.sym} -400 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -760 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -720 0 0 {name=p3 lab=inp}
@@ -325,9 +267,6 @@ C {lab_pin.sym} 1620 670 0 0 {name=l207 lab=vdd}
 C {lab_pin.sym} 1580 700 0 0 {name=l208 lab=cr}
 C {lab_pin.sym} 1620 730 0 0 {name=l209 lab=foldn}
 C {lab_pin.sym} 1620 700 0 0 {name=l210 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 3800 1400 0 0 {name=Cw20 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3800 1370 0 0 {name=l211 lab=cr}
-C {lab_pin.sym} 3800 1430 0 0 {name=l212 lab=vss}
 C {ipin.sym} -400 -160 0 0 {name=p17 lab=vbp2}
 C {iopin.sym} -400 -120 0 0 {name=p18 lab=cn}
 C {iopin.sym} -400 -80 0 0 {name=p19 lab=cnk}

@@ -69,9 +69,44 @@ The table is signoff's spec/table.md from `bash .ci/run` on a clean clone of thi
 | Output common-mode error at the end of hold | at most 20 | 10.406 | mV | ss_cold | 1.8224 | 10.406 | met on the schematic |
 | Largest loop gain of the first-stage common-mode loop in hold; below 0 dB it cannot oscillate | at most -6 | -18.967 | dB | ff_cold | -20.257 | -18.967 | met on the schematic |
 
+## Layout
+
+The OTA and the bias generator are drawn, each by one Magic Tcl script in layout/ that places the kit's
+own device generators (the sg13g2 procedures under $PDK_ROOT/ihp-sg13g2/libs.tech/magic) and paints the
+wiring as plain rectangles. `make layout` writes build/gds/ota.gds and build/gds/bias.gds, which are not
+committed. Every bench of the macro simulates both cells from their extracted netlists (capacitance
+only), and the other blocks from their schematics with estimated wire loads.
+
+![OTA layout](doc/ota_layout.png)
+
+The OTA measures 96.0 x 131.2 um (12,595 um2), the bias generator 46.4 x 40.2 um (1,865 um2). The two
+halves of the OTA are mirror images about the vertical axis. The Miller caps and nulling resistors lie
+below the devices and the load-gate caps above them. Two NMOS rows hold stage 2, the cascodes, the
+follower sinks, the recycling mirrors and the clamps, and above them, in one NWell, lie the PMOS loads
+and cascodes, the input quad and the stage-2 sources. Each device has metal3 straps over its fingers,
+metal4 risers join them to metal5 tracks, and metal4 spines at both edges join the tracks of a net. The
+quasi-floating load gates run innermost, with vss beside them (doc/notes/load-gate-coupling.md). In the
+bias generator the decoupling caps lie over the devices, and every device keeps the schematic's finger
+width (doc/notes/bias-finger-split.md).
+
+| Group | Arrangement | Centroid offset |
+| --- | --- | --- |
+| Input quad and followers (M4a to M4d, Mfp, Mfn) | 32 single-finger units in two rows of 16 between dummies, each row symmetric about the axis | 0.000 um |
+| Recycling mirrors (M24a:M24b, M24c:M24d) | two-finger units at 1:2 in the order dummy b a b b a b dummy | 0.000 um |
+| The two halves | 18 mirrored pairs of devices | 0.000 um |
+
+The offsets are printed by layout/ota.tcl. signoff/ota.toml, of kind analog, runs the kit's KLayout DRC
+and Magic with netgen for LVS on both cells, holds the locked DC gain row on the extracted OTA, and runs
+scripts/rule_check.py on the GDS. That script measures two of the kit's rules apart from the deck, LU.b
+(largest distance from N+ Activ outside NWell to a substrate tie, at most 20 um) and the spacing beside
+wide lines, and rows of the project's own judge its figures. The planted layout fault
+tests/faults/ota_quad_finger.patch puts one finger of M4a on inn, and LVS must refuse it.
+`python3 doc/ota_layout.py build/gds/ota.gds doc/ota_layout.png` renders the picture.
+
 ## Use
 
-`make` netlists the xschem leaves into build/ and runs the main job, the step bench at the typical corner.
+`make` netlists the xschem leaves and draws the OTA and the bias generator into build/, then runs the main
+job, the step bench at the typical corner.
 `make test` runs the project's own tests (tests/) and then `signoff run` on every configuration in signoff/.
 `bash .ci/run` installs what the tests need and calls `make test`.
 
@@ -80,8 +115,8 @@ loop and AC benches and every block bench at the crossings of the specified rang
 doc/crossings.rst. `make mismatch` runs the trim bench over 50 mismatch samples with a seed other than CI's
 and writes doc/mismatch.rst. `make blocks` runs the block benches at typical.
 
-The project needs the sign-off command `signoff` on the PATH, with ngspice, xschem and the IHP SG13G2 kit
-under $PDK_ROOT. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+The project needs the sign-off command `signoff` on the PATH, with ngspice, xschem, Magic and the IHP
+SG13G2 kit under $PDK_ROOT, and Python's klayout module. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that fails is listed in signoff/pending, which `make test` prints at the end.
 
 ## Layout of the repository
@@ -91,7 +126,8 @@ means that everything that fails is listed in signoff/pending, which `make test`
 | xschem/ | one schematic for each leaf: ota, cmfb, bias, trim_dac, level_shifter, sampler |
 | spice/hamsa.spice | the hand-written levels above the leaves: hamsa_core and hamsa |
 | benches/ | the ngspice benches named by the specification rows and the project's own rows (cm1_loop breaks the first-stage common-mode loop), and block benches in benches/blocks |
-| scripts/ | the THD post-processor, the noise-group sums and the crossing and mismatch collector (Tcl), and the production trim routine (Python) |
-| signoff/ | the configuration, the locked limits (the OTA's is for the drawn OTA, not built yet), the list of open items, and in signoff/crossings the crossing corners |
+| scripts/ | the THD post-processor, the noise-group sums and the crossing and mismatch collector (Tcl), the production trim routine and the kit-rule measurement on drawn GDS (Python) |
+| layout/ | the Magic Tcl scripts that draw the OTA and the bias generator |
+| signoff/ | the macro's configuration, the drawn OTA's (ota.toml), their locked limits, the list of open items, and in signoff/crossings the crossing corners |
 | tests/ | tests of the scripts, and the planted faults in tests/faults |
-| doc/ | the design review table, bench CPU times, the crossing and mismatch records, and notes on design failures |
+| doc/ | the design review table, bench CPU times, the crossing and mismatch records, notes on design failures, and the OTA layout picture with its script |
