@@ -40,34 +40,45 @@ both outputs are driven. The core runs from
 
 ## Results
 
-The table is signoff's spec/table.md from `bash .ci/run` on a clean clone of this repository (2026-12-25, commit 7a41d0e), with an empty HOME. Every figure is from the schematic netlists, since no block is drawn yet. The noise row and the model row are open and listed in signoff/pending, and the offset before trim is a stretch row. The last nine rows are the project's own: the hot and fast-hot cases of design review D1, the output common mode of D3 and the first-stage common-mode loop of D5. Their limits are derived in doc/design_review.rst.
+The tables are signoff's spec/table.md from `bash .ci/run` on a clean clone of this repository (2026-12-25, commit 8f6e30a), with an empty HOME. Every bench simulates the OTA and the bias generator from their extracted netlists. Status "met" marks a row whose bench holds only those two drawn cells. "Met on the schematic" marks a row whose bench also holds the blocks that are not drawn (sampler, CMFB, trim DAC, level shifters and the kit's phase buffers), which are simulated from their schematics with estimated wire loads. The noise row and the model row are open and listed in signoff/pending, and the offset before trim is a stretch row. The last nine rows are the project's own: the hot and fast-hot cases of design review D1, the output common mode of D3 and the first-stage common-mode loop of D5. Their limits are derived in doc/design_review.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA DC gain, differential, open loop | at least 70 | 73.683 | dB | ss_hot | 73.683 | 77.618 | met on the schematic |
-| Phase margin of the hold configuration, 1 pF a side | at least 55 | 74.21 | deg | ff_cold | 74.21 | 82.561 | met on the schematic |
-| 0.8 V differential step to 0.1% of its ideal value, from the start of hold | at most 20 | 14.334 | ns | ss_hot | 7.4362 | 14.334 | met on the schematic |
-| Held value against the sampled input at the end of hold, typical | at most 0.8 | 0.5233 | mV | tt | 0.5233 | 0.5233 | met on the schematic |
-| Held value against the sampled input at the end of hold | at most 0.8 | 0.7118 | mV | ss_hot | 0.4762 | 0.7118 | met on the schematic |
-| 0.8 V differential step to 0.1%, slow and cold with vdd 1.08 V and vddio 3.6 V | at most 20 | 11.009 | ns | ss_cold vddio=3.6 | 11.009 | 11.009 | met on the schematic |
-| Held value against the sampled input, slow and cold with vdd 1.08 V and vddio 3.6 V | at most 0.8 | 0.4253 | mV | ss_cold vddio=3.6 | 0.4253 | 0.4253 | met on the schematic |
-| Input offset after the trim search, every mismatch sample, typical | at most 0.5 | 0.2535 | mV | tt sample 17 | 0.01568 | 0.2535 | met on the schematic |
-| Input offset before trim, mean plus and minus three sigma, typical | at least -4, at most 4 | 5.4092 | mV | tt, 3sigma of 20 samples | -5.0089 | 5.4092 | missed on the schematic (stretch) |
-| THD of the held samples, 0.8 Vpp differential sine near 1 MHz, coherent | at most -60 | -107.38 | dBc | ss_hot | -114.03 | -107.38 | met on the schematic |
-| Sampled noise in hold, rms differential, at 85 C: OTA part from .noise plus kT/C | at most 200 | 255.49 | uV | ff_cold temp=85 | 232.82 | 255.49 | missed on the schematic |
-| Power from both rails while sampling the THD sine at 20 MS/s | at most 3.5 | 2.6473 | mW | tt | 2.6473 | 2.6473 | met on the schematic |
+| OTA DC gain, differential, open loop | at least 70 | 73.663 | dB | ss_hot | 73.663 | 77.608 | met |
+| Phase margin of the hold configuration, 1 pF a side | at least 55 | 69.131 | deg | ff_cold | 69.131 | 77.662 | met on the schematic |
+| 0.8 V differential step to 0.1% of its ideal value, from the start of hold | at most 20 | 12.435 | ns | ss_cold | 7.256 | 12.435 | met on the schematic |
+| Held value against the sampled input at the end of hold, typical | at most 0.8 | 0.4806 | mV | tt | 0.4806 | 0.4806 | met on the schematic |
+| Held value against the sampled input at the end of hold | at most 0.8 | 0.6777 | mV | ss_hot | 0.3765 | 0.6777 | met on the schematic |
+| 0.8 V differential step to 0.1%, slow and cold with vdd 1.08 V and vddio 3.6 V | at most 20 | 12.551 | ns | ss_cold vddio=3.6 | 12.551 | 12.551 | met on the schematic |
+| Held value against the sampled input, slow and cold with vdd 1.08 V and vddio 3.6 V | at most 0.8 | 0.4735 | mV | ss_cold vddio=3.6 | 0.4735 | 0.4735 | met on the schematic |
+| Input offset after the trim search, every mismatch sample, typical | at most 0.5 | 0.24081 | mV | tt sample 9 | 0.0013486 | 0.24081 | met on the schematic |
+| Input offset before trim, mean plus and minus three sigma, typical | at least -4, at most 4 | 6.1833 | mV | tt, 3sigma of 20 samples | -5.6487 | 6.1833 | missed on the schematic (stretch) |
+| THD of the held samples, 0.8 Vpp differential sine near 1 MHz, coherent | at most -60 | -99.24 | dBc | ff_cold | -105.35 | -99.24 | met on the schematic |
+| Sampled noise in hold, rms differential, at 85 C: OTA part from .noise plus kT/C | at most 200 | 254.02 | uV | ff_cold temp=85 | 232.32 | 254.02 | missed on the schematic |
+| Power from both rails while sampling the THD sine at 20 MS/s | at most 3.5 | 2.6511 | mW | tt | 2.6511 | 2.6511 | met on the schematic |
 | Model's settling time to 0.1% against the transistors', same corner | at most 10 |  | % |  |  |  | not measured |
-| Phase margin of the common-mode loop in hold | at least 45 | 92.543 | deg | ff_cold | 92.543 | 93.788 | met on the schematic |
+| Phase margin of the common-mode loop in hold | at least 45 | 91.444 | deg | ff_cold | 91.444 | 93.023 | met on the schematic |
 | From the end of the supply ramp until the output common mode stays within 10 mV of vcm | at most 2 | 0.0979 | us | ss_hot | 0 | 0.0979 | met on the schematic |
-| OTA DC gain, typical at 85 C | at least 70 | 72.978 | dB | tt temp=85 | 72.978 | 72.978 | met on the schematic |
-| 0.8 V differential step to 0.1%, typical at 85 C | at most 20 | 8.1157 | ns | tt temp=85 | 8.1157 | 8.1157 | met on the schematic |
-| Held value against the sampled input, typical at 85 C | at most 0.8 | 0.6205 | mV | tt temp=85 | 0.6205 | 0.6205 | met on the schematic |
-| OTA DC gain, fast at 85 C with vdd 1.08 V | at least 70 | 71.374 | dB | ff_cold temp=85 vdd=1.08 | 71.374 | 71.374 | met on the schematic |
-| 0.8 V differential step to 0.1%, fast at 85 C with vdd 1.08 V and vddio 3.0 V | at most 20 | 8.965 | ns | ff_cold temp=85 vdd=1.08 vddio=3.0 | 8.965 | 8.965 | met on the schematic |
-| Held value against the sampled input, fast at 85 C with vdd 1.08 V and vddio 3.0 V | at most 0.8 | 0.7695 | mV | ff_cold temp=85 vdd=1.08 vddio=3.0 | 0.7695 | 0.7695 | met on the schematic |
-| Peak output common-mode deviation from vcm during the hold of a 0.8 V step | at most 100 | 58.451 | mV | ff_cold | 22.589 | 58.451 | met on the schematic |
-| Output common-mode error at the end of hold | at most 20 | 10.406 | mV | ss_cold | 1.8224 | 10.406 | met on the schematic |
-| Largest loop gain of the first-stage common-mode loop in hold; below 0 dB it cannot oscillate | at most -6 | -18.967 | dB | ff_cold | -20.257 | -18.967 | met on the schematic |
+| OTA DC gain, typical at 85 C | at least 70 | 72.956 | dB | tt temp=85 | 72.956 | 72.956 | met |
+| 0.8 V differential step to 0.1%, typical at 85 C | at most 20 | 9.5674 | ns | tt temp=85 | 9.5674 | 9.5674 | met on the schematic |
+| Held value against the sampled input, typical at 85 C | at most 0.8 | 0.5436 | mV | tt temp=85 | 0.5436 | 0.5436 | met on the schematic |
+| OTA DC gain, fast at 85 C with vdd 1.08 V | at least 70 | 71.351 | dB | ff_cold temp=85 vdd=1.08 | 71.351 | 71.351 | met |
+| 0.8 V differential step to 0.1%, fast at 85 C with vdd 1.08 V and vddio 3.0 V | at most 20 | 11.492 | ns | ff_cold temp=85 vdd=1.08 vddio=3.0 | 11.492 | 11.492 | met on the schematic |
+| Held value against the sampled input, fast at 85 C with vdd 1.08 V and vddio 3.0 V | at most 0.8 | 0.6262 | mV | ff_cold temp=85 vdd=1.08 vddio=3.0 | 0.6262 | 0.6262 | met on the schematic |
+| Peak output common-mode deviation from vcm during the hold of a 0.8 V step | at most 100 | 58.757 | mV | ff_cold | 22.335 | 58.757 | met on the schematic |
+| Output common-mode error at the end of hold | at most 20 | 9.8575 | mV | ss_cold | 2.6552 | 9.8575 | met on the schematic |
+| Largest loop gain of the first-stage common-mode loop in hold; below 0 dB it cannot oscillate | at most -6 | -18.948 | dB | ff_cold | -20.309 | -18.948 | met on the schematic |
+
+signoff/ota.toml judges the drawn cells alone. Both pass DRC with zero errors and LVS, the planted layout fault is caught by LVS, and the run ends SIGNOFF PASS. Its rows are the locked DC gain on the extracted OTA (the first row above, from the same bench) and the project's own rows on scripts/rule_check.py:
+
+| Figure | OTA | Bias generator | Limit |
+| --- | --- | --- | --- |
+| LU.b, largest distance from N+ Activ outside NWell to a substrate tie | 6.70 um | 3.15 um | at most 20 um |
+| Spaces under the four wide-line rules (Metal1, Metal2 to Metal5, 10 um lines, TopMetal2) | 0 | 0 | 0 |
+| Smallest margin to the Metal1 wide-line space | 0.88 um | 1.18 um | at least 0 |
+| Smallest margin to the Metal2 to Metal5 wide-line space | 0.21 um | 0.22 um | at least 0 |
+
+No row judges the margin to the 10 um rule, which the script gives as 0.55 um in the OTA. In the bias generator it finds no space within 2.6 um of its one such line, and neither cell uses TopMetal2, so those give no margin.
 
 ## Layout
 
