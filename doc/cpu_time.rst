@@ -3,9 +3,11 @@ CPU time
 
 Each bench was timed at the typical corner with ``signoff sim signoff/hamsa.toml BENCH --corner tt``
 under ``/usr/bin/time``, one ngspice thread a run, on the 8-core development machine, on the design of
-commit 9769486. The user time covers every ngspice run of the call. At tt, ``step`` runs three points
-(vddio 3.3 V, vddio 3.6 V for the split-supply rows, and 85 C for the rows of design review D1),
-``ota_ac`` two (27 C and 85 C), and ``trim`` was run with two mismatch samples.
+commit 8f6e30a, with the OTA and the bias generator simulated from their extracted netlists. The user
+time covers every ngspice run of the call. At tt, ``step`` runs three points (vddio 3.3 V, vddio 3.6 V
+for the split-supply rows, and 85 C for the rows of design review D1), ``ota_ac`` two (27 C and 85 C),
+and ``trim`` was run with two mismatch samples. The second column gives the figures of commit 9769486,
+where every block was simulated from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -13,52 +15,63 @@ commit 9769486. The user time covers every ngspice run of the call. At tt, ``ste
    * - Bench
      - Runs in the call
      - CPU time, s
+     - Schematic, s
      - Per run, s
    * - step
      - 3
+     - 277.2
      - 92.4
-     - 31
+     - 92
    * - loop
      - 1
+     - 4.8
      - 3.6
-     - 3.6
+     - 4.8
    * - cm_loop
      - 1
+     - 4.8
      - 3.0
-     - 3.0
+     - 4.8
    * - cm1_loop
      - 1
+     - 4.2
      - 4.3
-     - 4.3
+     - 4.2
    * - ota_ac
      - 2
+     - 5.1
      - 1.7
-     - 0.9
+     - 2.6
    * - noise
      - 1 (at 85 C, with its Tcl post)
+     - 5.9
      - 4.1
-     - 4.1
+     - 5.9
    * - thd
      - 1
+     - 271.0
      - 170.9
-     - 171
+     - 271
    * - startup
      - 1 (two supply orders)
+     - 524.6
      - 282.7
-     - 283
+     - 525
    * - trim
      - 2 samples
+     - 189.8
      - 116.2
-     - 58 a sample
+     - 95 a sample
 
-A whole ``signoff run`` of signoff/hamsa.toml holds seven step runs (the four corners, ss_cold at vddio
-3.6 V, tt at 85 C and ff at 85 C with the low supplies), four runs each of loop, cm_loop, cm1_loop,
-noise, thd and startup, six of ota_ac, twenty trim samples and the two planted faults (one step run at
-tt, four for settling). ``signoff run signoff/hamsa.toml -j 6`` on commit 8497631 (the design of 9769486) took 57.3 CPU minutes
-and 13.0 minutes of wall time on this machine: 675 s for the specification rows and 102 s for the
-faults. That is over the plan's budget of 50 CPU minutes, mostly for startup (19 minutes) and trim
-(19 minutes), and about 29 minutes of wall time on a 2-core machine.
+The extracted OTA adds about 400 wiring capacitors, and the long transient benches take 1.6 to 3 times
+their schematic time. A whole ``signoff run`` of signoff/hamsa.toml holds seven step runs (the four
+corners, ss_cold at vddio 3.6 V, tt at 85 C and ff at 85 C with the low supplies), four runs each of
+loop, cm_loop, cm1_loop, noise, thd and startup, six of ota_ac, twenty trim samples and the two planted
+faults (one step run at tt, four for settling). From the typical times above that comes to about 105
+CPU minutes, an estimate that was not measured as a whole. It is over the plan's budget of 50 CPU
+minutes, mostly for startup (35 minutes) and trim (32 minutes).
 
-The CI run named in the README (``bash .ci/run`` on a clean clone of commit 7a41d0e with an empty
-HOME, signoff on all 8 cores) took 534 s for ``make test``: 484 s for the specification rows and 45 s
-for the faults, the rest for netlisting and the unit tests.
+The CI run named in the README (``bash .ci/run`` on a clean clone of commit 8f6e30a with an empty
+HOME, signoff on all 8 cores) took 1006 s: 902 s for the specification rows of signoff/hamsa.toml and
+78 s for its faults, about 20 s for signoff/ota.toml, the rest for netlisting, drawing and the unit
+tests. By the same estimate, a 2-core machine would need about 55 minutes.
