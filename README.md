@@ -96,7 +96,8 @@ below the devices and the load-gate caps above them. Two NMOS rows hold stage 2,
 follower sinks, the recycling mirrors and the clamps, and above them, in one NWell, lie the PMOS loads
 and cascodes, the input quad and the stage-2 sources. Each device has metal3 straps over its fingers,
 metal4 risers join them to metal5 tracks, and metal4 spines at both edges join the tracks of a net. The
-quasi-floating load gates run innermost, with vss beside them (doc/notes/load-gate-coupling.md). In the
+quasi-floating load gates run innermost, with vss beside them (doc/notes/load-gate-coupling.md), and
+the phi1h track runs between two vss tracks (doc/notes/phi1h-coupling.md). In the
 bias generator the decoupling caps lie over the devices, and every device keeps the schematic's finger
 width (doc/notes/bias-finger-split.md).
 
