@@ -49,7 +49,7 @@ proc device {name type wtotal l nf cx e side strips gate} {
     set xs {}
     for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$x0 + $i * $pitch}] }
     if {[llength $strips] != $nf + 1} { error "$name: [llength $strips] strip nets for $nf fingers" }
-    dict set dev $name [dict create xs $xs w $w e $e side $side strips $strips gate $gate l $l]
+    dict set dev $name [dict create xs $xs w $w e $e side $side strips $strips gate $gate]
 }
 
 proc at {name offset} {
@@ -80,11 +80,11 @@ proc strap {name net k} {
 }
 
 # gate bar to a metal3 lane k in the gap beyond the gate; reach is the tallest finger of the row
-proc gatelane {name k reach {stripindex 0}} {
+proc gatelane {name k reach} {
     global dev
     set w [dict get $dev $name w]
     set side [dict get $dev $name side]
-    set x [lindex [dict get $dev $name xs] $stripindex]
+    set x [lindex [dict get $dev $name xs] 0]
     rect metal1 [expr {$x - 0.15}] [at $name [expr {$w + 0.14}]] [expr {$x + 0.15}] [at $name [expr {$w + 0.60}]]
     cut via1 $x [at $name [expr {$w + 0.45}]]
     set y [at $name [expr {$reach + 1.0 + 0.6 * $k}]]
@@ -275,7 +275,6 @@ set n2_mid [row N2 $n2 -1 6 2.23 {
     {Mlmp Mlmn sg13_lv_nmos 6 0.13 1 {vss dp2} foldp {vss 0 dp2 1}}
 }]
 
-
 # 1:2 recycling mirror, interdigitated between dummies
 set mirror {dummy b a b b a b dummy}
 set unit_pitch [expr {2 * 0.88 + 0.30 + 0.5}]
@@ -359,34 +358,28 @@ set quad_end [expr {(([llength $quad_row] - 1) / 2.0) * $quad_pitch + 0.54}]
 set q1_units [lrange $quad_units 0 [expr {[llength $quad_row] - 1}]]
 set q2_units [lrange $quad_units [llength $quad_row] end]
 
-# quad straps leave at the end of their side; both rows joined by one riser a net
-foreach {net k} $quad_lanes {
-    set side [expr {[lsearch {xp vdd da foldp yp} $net] >= 0 ? -1 : 1}]
-    set sides [expr {$net eq "vdd" ? {-1 1} : $side}]
-    foreach side $sides {
-        set slot [lsearch {xp vdd da foldp yp} $net]
-        if {$slot < 0} { set slot [lsearch {xn vdd dc foldn yn} $net] }
-        set x [expr {$side * ($quad_end + 0.75 + 0.5 * $slot)}]
-        set low [stretch [groupstrap $q1_units $net $k] $x]
-        set high [stretch [groupstrap $q2_units $net $k] $x]
-        cut via3 $x [lindex $low 2]
-        riser $x [lindex $high 2] [rowy Q $net]
-        rect metal4 [expr {$x - 0.12}] [expr {[lindex $low 2] - 0.15}] [expr {$x + 0.12}] [lindex $high 2]
-        reach $net [rowy Q $net] $x
+# quad straps and gate lanes leave at the end of their side; one riser a net joins both rows
+proc join_rows {low high x net} {
+    set low [stretch $low $x]
+    set high [stretch $high $x]
+    cut via3 $x [lindex $low 2]
+    riser $x [lindex $high 2] [rowy Q $net]
+    rect metal4 [expr {$x - 0.12}] [expr {[lindex $low 2] - 0.15}] [expr {$x + 0.12}] [lindex $high 2]
+    reach $net [rowy Q $net] $x
+}
+foreach side {-1 1} exits {{xp vdd da foldp yp} {xn vdd dc foldn yn}} {
+    foreach net $exits slot {0 1 2 3 4} {
+        set k [dict get $quad_lanes $net]
+        join_rows [groupstrap $q1_units $net $k] [groupstrap $q2_units $net $k] \
+            [expr {$side * ($quad_end + 0.75 + 0.5 * $slot)}] $net
     }
 }
 
-# gate lanes: inp below and above, inn likewise, dummies to vdd
-foreach net {inp inn vdd} k {0 1 2} slot {5 5 6} {
-    set sides [expr {$net eq "vdd" ? {-1 1} : ($net eq "inp" ? -1 : 1)}]
+# inp below and above on the left, inn on the right, the dummies' gates to vdd on both sides
+foreach net {inp inn vdd} k {0 1 2} slot {5 5 6} sides {-1 1 {-1 1}} {
     foreach side $sides {
-        set x [expr {$side * ($quad_end + 0.75 + 0.5 * $slot)}]
-        set low [stretch [grouplane $q1_units $net $k 6] $x]
-        set high [stretch [grouplane $q2_units $net $k 6] $x]
-        cut via3 $x [lindex $low 2]
-        riser $x [lindex $high 2] [rowy Q $net]
-        rect metal4 [expr {$x - 0.12}] [expr {[lindex $low 2] - 0.15}] [expr {$x + 0.12}] [lindex $high 2]
-        reach $net [rowy Q $net] $x
+        join_rows [grouplane $q1_units $net $k 6] [grouplane $q2_units $net $k 6] \
+            [expr {$side * ($quad_end + 0.75 + 0.5 * $slot)}] $net
     }
 }
 

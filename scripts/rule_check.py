@@ -199,21 +199,18 @@ def latchup(layout, top, prefix):
 
 # wide-line spacing
 
-def intervals(edges):
-    lines = {}
-    for edge in edges.each():
-        if edge.dy() == 0:
-            key, start, end = ("y", edge.y1), edge.x1, edge.x2
-        else:
-            key, start, end = ("x", edge.x1), edge.y1, edge.y2
-        lines.setdefault(key, []).append((min(start, end), max(start, end)))
-    return lines
-
-
 def span(edge):
     if edge.dy() == 0:
         return ("y", edge.y1), min(edge.x1, edge.x2), max(edge.x1, edge.x2)
     return ("x", edge.x1), min(edge.y1, edge.y2), max(edge.y1, edge.y2)
+
+
+def intervals(edges):
+    lines = {}
+    for edge in edges.each():
+        key, start, end = span(edge)
+        lines.setdefault(key, []).append((start, end))
+    return lines
 
 
 def run_beside(edge, other, boundary):
