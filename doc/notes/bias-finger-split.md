@@ -9,4 +9,4 @@ LVS merges parallel devices, so the drawing could use other fingers than the sch
 ## Fix
 Every device of the bias generator is now drawn with the schematic's finger width, one finger where the schematic has one. The extracted operating point equals the schematic's at tt and ss_cold to within 0.3 mV (vbcm, where the generator draws Mn2's 1.375 um fingers as 1.38 um). In the OTA, Mnd, Mkp and Mkn are drawn as two 6 um fingers to fit the 6 um row of the clamps, so the schematic now gives them ng=2. On the schematic that moved cm_end at ss_cold by 1.1 mV.
 
-The runs above were made on the drawings before commit 8f6e30a, which were not committed. The figures after the fix are those of that commit, and its CI run is named in the README.
+Every run above was made on a drawing before commit 8f6e30a that was never committed. The CI run of that commit, named in the README, gives the figures of the design as it stands.

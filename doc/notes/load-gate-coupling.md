@@ -9,4 +9,4 @@ The metal4 spines of gp and outp ran side by side at the left edge of the cell f
 ## Fix
 The load-gate spines are now the innermost ones on each side, with vss beside them, and no swinging net runs parallel to them. The gate-to-output coupling fell to 0.03 fF. With the same benches at tt the held error is 0.51 mV, the settling 9.6 ns and the phase margin 72.3 degrees. The loop bench now takes the crossover phase in (-360, 0], so a phase that gains a turn can no longer read as a large margin. On the first drawing it then reads 71.0 degrees.
 
-The runs above were made on the drawings before commit 8f6e30a, which were not committed. The figures after the fix are those of that commit, and its CI run is named in the README.
+Every run above was made on a drawing before commit 8f6e30a that was never committed. The CI run of that commit, named in the README, gives the figures of the design as it stands.

@@ -9,4 +9,4 @@ The extracted OTA simulated without any of its wiring capacitance gave 9.4 mV at
 ## Fix
 The phi1h track now lies between two vss tracks, and vbl and the load gates gp and gn sit away from it, between quiet nets. phi1h couples to nothing but vss in the extraction. The held common mode at ss_cold is 9.9 mV above vcm (`signoff sim signoff/hamsa.toml step --corner ss_cold`).
 
-The runs above were made on the drawings before commit 8f6e30a, which were not committed. The figures after the fix are those of that commit, and its CI run is named in the README.
+Every run above was made on a drawing before commit 8f6e30a that was never committed. The CI run of that commit, named in the README, gives the figures of the design as it stands.
