@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout step blocks test unit signoff clean
+.PHONY: all netlists layout step blocks test unit model-test signoff clean
 
 all: netlists layout step
 
@@ -45,11 +45,22 @@ blocks: netlists
 	    grep -E '^[a-z_0-9]+ *= ' build/blocks/$$(basename $$bench .sp).log | sed "s|^|$$(basename $$bench .sp): |"; \
 	done
 
-unit:
+unit: model-test
 	tclsh tests/thd.test
 	tclsh tests/collect.test
 	tclsh tests/noise_groups.test
+	tclsh tests/block_benches.test
+	tclsh tests/model_bench.test
+	tclsh tests/model_runs.test
+	tclsh tests/plots.test
 	python3 -m pytest -q tests
+
+# the model's self-checking testbench, then the planted model bugs it must catch
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -I model -o build/model/hamsa_tb.vvp model/hamsa.sv model/hamsa_bench.sv model/hamsa_tb.sv
+	vvp -n build/model/hamsa_tb.vvp
+	tclsh tests/model_mutants.test
 
 # the open items print whatever the verdict
 signoff: netlists layout
@@ -114,3 +125,38 @@ mismatch: netlists layout
 	    $(RUN_NAME) build/mismatch/trim.log build/mismatch/signoff/spec/trim || status=1; \
 	tclsh scripts/collect.tcl splice build/mismatch/figures.rst doc/mismatch.rst || status=1; \
 	exit $$status
+
+# datasheet curves, outside CI; doc/plots/figures.txt names the run
+PLOT_JOBS ?= 2
+PLOT_CONFIG := signoff/plots/plots.toml
+PLOT_RUNS := trim_low.tt trim_high.tt thd.tt step.tt step.ss_hot step.ss_cold loop.tt loop.ss_hot noise.tt
+PLOT_LOGS := $(PLOT_RUNS:%=build/plots/%.log)
+
+.PHONY: plots plot-runs
+
+plots: netlists layout
+	rm -rf build/plots
+	$(MAKE) -j$(PLOT_JOBS) plot-runs
+	tclsh doc/plots/plots.tcl render build/plots -doc doc $(RUN_NAME)
+
+plot-runs: $(PLOT_LOGS)
+
+# the noise curve is taken at 85 C, where the noise row is judged
+build/plots/%.log:
+	@mkdir -p build/plots
+	signoff sim $(PLOT_CONFIG) plot_$(call bench_of,$*) --corner $(call crossing_of,$*) \
+	    $(if $(filter noise,$(call bench_of,$*)),--at temp=85) -j 1 --out build/plots/$* > $@.part 2>&1 \
+	    || { tail -3 $@.part; exit 1; }
+	mv $@.part $@
+
+# the model's long runs, outside CI; their figures go into doc/model_runs.rst
+# signoff sim also ends with status 1 on a missed row, and the model's parameters are printed either way
+.PHONY: model-runs
+
+model-runs: netlists layout
+	rm -rf build/model/signoff build/model/figures.rst
+	@mkdir -p build/model
+	signoff sim signoff/hamsa.toml model --corner tt --out build/model/signoff > build/model/model_bench.log 2>&1; \
+	    status=$$?; cat build/model/model_bench.log; test $$status -le 1
+	tclsh scripts/model_runs.tcl -params build/model/signoff/spec/model/tt/command.log -out build/model $(RUN_NAME)
+	tclsh scripts/collect.tcl splice build/model/figures.rst doc/model_runs.rst

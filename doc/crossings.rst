@@ -138,8 +138,10 @@ row at every crossing. In the run recorded below, with the OTA and the bias gene
 row that was measured is met at every crossing. Two step runs, at high_vdd_low_vddio and passives_wcs,
 are entered as run failed. The output common mode ended the hold 0.53 and 0.07 mV from vcm there, and
 signoff takes a figure so far under its 20 mV limit for one printed without its unit's prefix, so it
-left cm_end unmeasured. The step bench needs ``as_printed = ["cm_end_mv"]``, which is listed in
-signoff/pending. The step settles in 8.9 to 11.5 ns (fast_hot_low the slowest) with a held error of
+left cm_end unmeasured. The step bench now carries ``as_printed = ["cm_end_mv"]``, and the two step runs
+were repeated by hand with ``signoff sim signoff/crossings/crossings.toml step --corner CROSSING --at
+vddio=LEVEL`` on the same design files. cm_end is then measured and met, 0.53 mV at high_vdd_low_vddio
+and 0.073 mV at passives_wcs, and every other row of those runs is met too. The step settles in 8.9 to 11.5 ns (fast_hot_low the slowest) with a held error of
 0.44 to 0.63 mV (fast_hot_low the largest), the OTA's DC gain lies between 71.4 dB (fast_hot_low) and
 78.9 dB, and the hold loop keeps 64.6 to 79.7 degrees at a crossover of 108 to 133 MHz. The output
 common mode peaks 40 to 49 mV from vcm in hold and ends it 0.07 to 16.6 mV off. The distance from the

@@ -35,16 +35,19 @@ Plan
      - serious
      - Crossover and margin are sized together. The loop crosses over at 99 to 150 MHz with 74 to 83
        degrees in the recorded run, no wider than settling needs (see D4).
-     - ``loop`` and ``step`` at ss_hot and ss_cold. A comparison with a two-pole estimate is not written
-       yet.
+     - The model bench takes crossover and margin from ``loop`` at every corner and prints
+       ``two_pole_settle_ns``, the settling time of a two-pole loop with that crossover and margin and no
+       slew limit, beside the transistors' ``settle_ns``. In the recorded run the two-pole estimate is
+       6.0 to 8.9 ns against 7.3 to 12.4 ns on transistors. The difference is slewing, which the model
+       adds (row model_agreement).
    * - R3
      - An output reset in phi1 halves the step seen by the hold.
      - serious
      - No output reset. The open-loop OTA still moved on the top-plate kick of the new input, so the
        sampler gained a top-plate shorting switch (doc/notes/top-plate-kick.md).
-     - ``step`` prints ``previous_sample_mv``, the output at the 50% point of phi2 against the previous
-       sample. It is 16 to 21 mV over the corners in the recorded run, 21.4 mV at ff_cold, not within the
-       20 mV the finding asks there, and is listed in signoff/pending.
+     - Row previous_sample: ``step`` prints ``previous_sample_mv``, the output at the 50% point of phi2
+       against the previous sample, at most 20 mV at every corner. With the OTA and bias generator
+       extracted it is 8.5 to 13.2 mV.
    * - R4
      - Load gates on a large resistor start with the loads off, or leave a slow doublet.
      - blocking
@@ -136,8 +139,8 @@ First circuit
      - NMOS diode clamps on the folding nodes, and their current mirrored into the first-stage output on
        the same side (doc/notes/folding-node-lock-up.md). A cascode still cuts off for 4.5 to 6 ns, but
        the first stage keeps driving its output.
-     - ``step`` prints ``fold_peak_v`` and ``slew_ns``; row settling. The comparison with a two-pole
-       estimate (R2) is not written yet.
+     - ``step`` prints ``fold_peak_v`` and ``slew_ns``; row settling. The model bench compares the
+       transistors' settling with a two-pole estimate (R2) and with the model, which adds slewing.
    * - D3
      - The falling output slews at 34 V/us and the rising one at 87 V/us, the output common mode rises by
        186 mV and is 36 mV off at the end of hold; the startup bench never meets a signal.

@@ -7,16 +7,6 @@ proc fail {message} {
 
 source [file join [file dirname [info script]] text_file.tcl]
 
-proc write_text {path text} {
-    set part $path.part
-    if {[catch {open $part w} channel]} {
-        fail "cannot write $path: $channel"
-    }
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $part $path
-}
-
 proc options {arguments names} {
     set values [dict create]
     while {[llength $arguments] && [string match -* [lindex $arguments 0]]} {
@@ -198,40 +188,6 @@ proc csv_line {fields} {
     return "[join $quoted ,]\n"
 }
 
-# a simple table, one line a row; the first column is never empty
-proc rst_table {header rows} {
-    set widths {}
-    foreach cell $header {
-        lappend widths [string length $cell]
-    }
-    foreach row $rows {
-        set column 0
-        foreach cell $row {
-            lset widths $column [expr {max([lindex $widths $column], [string length $cell])}]
-            incr column
-        }
-    }
-    set rule {}
-    foreach width $widths {
-        lappend rule [string repeat = $width]
-    }
-    set rule [join $rule "  "]
-    set lines [list $rule]
-    foreach row [concat [list $header] $rows] {
-        set cells {}
-        set column 0
-        foreach cell $row {
-            lappend cells [format %-*s [lindex $widths $column] [string map {\n " "} $cell]]
-            incr column
-        }
-        lappend lines [string trimright [join $cells "  "]]
-        if {[llength $lines] == 2} {
-            lappend lines $rule
-        }
-    }
-    lappend lines $rule
-    return "[join $lines \n]\n\n"
-}
 
 proc run_sentence {values target} {
     set sentence "The figures below are from one run of ``make $target`` on [dict get $values date], at commit [dict get $values commit]"

@@ -22,10 +22,11 @@ vinp vinp 0 0.6
 ioutp outp 0 10u
 vtopp topp 0 {vcmi_level + 1m}
 
-* negative side, both plates driven together so that Cs carries no current
+* negative side, both plates driven together so that Cs carries no current; its top plate sits
+* 1 mV below vcmi, so the top switch is seen with half the shorting switch, as a differential error sees it
 vinn vinn 0 dc 0.6 ac 1
 ioutn outn 0 10u
-vtopn topn 0 dc {vcmi_level} ac 1
+vtopn topn 0 dc {vcmi_level - 1m} ac 1
 
 xdut vinp vinn topp topn outp outn vcmi phi1h phi2h phi1a_b vss sampler
 
@@ -49,7 +50,7 @@ let ron_flip_0v6_ohm = ron_flip[20]
 let ron_flip_0v8_ohm = ron_flip[40]
 let ron_spread_ohm = vecmax(ron_in) - vecmin(ron_in)
 let ron_flip_spread_ohm = vecmax(ron_flip) - vecmin(ron_flip)
-let ron_top_ohm = ron_top[0]
+let ron_top_diff_ohm = ron_top[0]
 let ron_in_n_0v6_ohm = ron_in_n[0]
 let ron_flip_n_0v6_ohm = ron_flip_n[0]
 echo "ron_in_0v4_ohm = $&ron_in_0v4_ohm"
@@ -62,7 +63,7 @@ echo "ron_flip_0v8_ohm = $&ron_flip_0v8_ohm"
 echo "ron_flip_spread_ohm = $&ron_flip_spread_ohm"
 echo "ron_in_n_0v6_ohm = $&ron_in_n_0v6_ohm"
 echo "ron_flip_n_0v6_ohm = $&ron_flip_n_0v6_ohm"
-echo "ron_top_ohm = $&ron_top_ohm"
+echo "ron_top_diff_ohm = $&ron_top_diff_ohm"
 
 * top-plate parasitic in hold
 alter vphi1a dc = 0

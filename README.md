@@ -119,16 +119,22 @@ tests/faults/ota_quad_finger.patch puts one finger of M4a on inn, and LVS must r
 
 `make` netlists the xschem leaves and draws the OTA and the bias generator into build/, then runs the main
 job, the step bench at the typical corner.
-`make test` runs the project's own tests (tests/) and then `signoff run` on every configuration in signoff/.
+`make test` runs the project's own tests (tests/), the model's self-checking testbench in Icarus
+(`make model-test`), and then `signoff run` on every configuration in signoff/.
 `bash .ci/run` installs what the tests need and calls `make test`.
 
-Two longer runs stay outside CI and record their figures, failures too. `make crossings` runs the step,
+Longer runs stay outside CI and record their figures, failures too. `make crossings` runs the step,
 loop and AC benches and every block bench at the crossings of the specified ranges and writes
 doc/crossings.rst. `make mismatch` runs the trim bench over 50 mismatch samples with a seed other than CI's
-and writes doc/mismatch.rst. `make blocks` runs the block benches at typical.
+and writes doc/mismatch.rst. `make model-runs` runs the model's trim search over 1000 offsets and its long
+spectra and writes doc/model_runs.rst. `make plots` draws the datasheet's curves. `make blocks` runs the
+block benches at typical.
 
-The project needs the sign-off command `signoff` on the PATH, with ngspice, xschem, Magic and the IHP
-SG13G2 kit under $PDK_ROOT, and Python's klayout module. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+The macro contains no synthesised logic. The phase buffers are kit cells and the trim bits are static
+pins, so there is no OpenROAD flow and no planted logic fault.
+
+The project needs the sign-off command `signoff` on the PATH, with ngspice, xschem, Magic, Icarus Verilog
+and the IHP SG13G2 kit under $PDK_ROOT, Python's klayout module, and gnuplot for the plots and their tests. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that fails is listed in signoff/pending, which `make test` prints at the end.
 
 ## Layout of the repository
@@ -137,9 +143,10 @@ means that everything that fails is listed in signoff/pending, which `make test`
 | --- | --- |
 | xschem/ | one schematic for each leaf: ota, cmfb, bias, trim_dac, level_shifter, sampler |
 | spice/hamsa.spice | the hand-written levels above the leaves: hamsa_core and hamsa |
-| benches/ | the ngspice benches named by the specification rows and the project's own rows (cm1_loop breaks the first-stage common-mode loop), and block benches in benches/blocks |
-| scripts/ | the THD post-processor, the noise-group sums and the crossing and mismatch collector (Tcl), the production trim routine and the kit-rule measurement on drawn GDS (Python) |
+| benches/ | the ngspice benches named by the specification rows and the project's own rows (cm1_loop breaks the first-stage common-mode loop), the model bench's slewing and static runs, and block benches in benches/blocks |
+| model/ | the real-number SystemVerilog model of the macro and its Icarus testbenches |
+| scripts/ | the THD post-processor, the noise-group sums, the crossing and mismatch collector, the model bench and the model's long runs (Tcl), the production trim routine, its table form for the model, and the kit-rule measurement on drawn GDS (Python) |
 | layout/ | the Magic Tcl scripts that draw the OTA and the bias generator |
-| signoff/ | the macro's configuration, the drawn OTA's (ota.toml), their locked limits, the list of open items, and in signoff/crossings the crossing corners |
-| tests/ | tests of the scripts, and the planted faults in tests/faults |
-| doc/ | the design review table, bench CPU times, the crossing and mismatch records, notes on design failures, and the OTA layout picture with its script |
+| signoff/ | the macro's configuration, the drawn OTA's (ota.toml), their locked limits, the list of open items, in signoff/crossings the crossing corners and in signoff/plots the plot benches |
+| tests/ | tests of the scripts, the block benches' arithmetic and the model, and the planted faults in tests/faults |
+| doc/ | the datasheet and its curves (doc/plots holds their scripts), the design review table, bench CPU times, the crossing, mismatch and model records, notes on design failures, and the OTA layout picture with its script |
