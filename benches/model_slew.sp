@@ -3,8 +3,8 @@ hamsa model_slew: the hold configuration slewing after a charge step on the top 
 .include benches/hold.inc
 .param cdm=1
 
-* 0.1 pF from a 4 V step kicks each top plate by about 0.3 V, as the flip does, and adds
-* little load; the loop must then move each output by 0.4 V to take the charge back out
+* 0.1 pF from a 4 V step kicks each top plate by about 0.5 V, more than the flip's 0.3 V, so the ota
+* slews for sure, and adds little load; the loop must then move each output by 0.4 V to take the charge back out
 vkickp kickp 0 0
 vkickn kickn 0 0
 ckickp kickp topp 0.1p

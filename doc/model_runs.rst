@@ -97,7 +97,7 @@ DAC without DNL.
 
 .. generated figures begin
 
-The figures below are from one run of ``make model-runs`` on 2026-12-25, at commit ef22bc2, with uncommitted changes in the working tree. scripts/model_runs.tcl writes them into this document from the run's tables, and the next run replaces them.
+The figures below are from one run of ``make model-runs`` on 2026-12-25, at commit adc84b4. scripts/model_runs.tcl writes them into this document from the run's tables, and the next run replaces them.
 
 The model parameters are those printed by the model bench at the typical corner (tt) on 2026-12-25.
 

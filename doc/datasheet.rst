@@ -1,0 +1,339 @@
+HAMSA sample-and-hold
+=====================
+
+HAMSA is a fully differential flip-around sample-and-hold hard macro for 20 MS/s on IHP SG13G2, the
+front end of a column-readout ADC. Each side samples its input on a 1 pF MIM capacitor with bottom-plate
+sampling. In hold the capacitor is flipped around a two-stage OTA, so the gain is one and the held value
+does not depend on the capacitor's value. The OTA's first stage is a class-AB recycling folded cascode
+whose PMOS loads are driven by flipped voltage followers, and a Miller-compensated common-source stage
+follows. A switched-capacitor loop sets the output common mode to vcm, and a 5-bit current DAC at the
+folding nodes trims the offset. The core runs on 1.2 V thin-oxide devices. The switches that carry
+signal are thick-oxide NMOS whose gates swing to the 3.3 V I/O rail through level shifters.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    phi1, phi2 --> kit buffers --> level_shifter --> phi1h, phi2h (vddio)
+    phi1a ------> kit buffer ---------------------> phi1a_b (vdd)
+
+    vinp --[hv phi1h]--+-- Cs 1 pF --+-- topp --> +-------+       +--------+
+                       |             |            | FVF   |--o1-->| Miller |--+--> voutp (1 pF)
+                       |   [lv phi1a_b] vcmi      | RFC   |       | CS     |  |
+                       +--[hv phi2h]-- voutp      | stage |--o1-->| stage  |--+--> voutn (1 pF)
+    vinn -- mirror image on the n side -- topn --> +-------+       +--------+  |
+                                                     ^ foldp/foldn    ^ vbp2   |
+                          trim0..4 --> trim_dac -----+                |        |
+                          ibias ----> bias --> vb*, vcmi, vbcm -------+        |
+                          cmfb (switched capacitor) <--------------------------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Domain
+     - Function
+   * - vinp, vinn
+     - analog
+     - Input. Common mode 0.6 V, full scale 0.8 Vpp differential. Drive through 50 ohm or less a side.
+   * - voutp, voutn
+     - analog
+     - Held output. Common mode vcm, 1 pF load a side. The output keeps the previous sample through the
+       sampling phase and is valid at the end of phi2.
+   * - vcm
+     - analog
+     - Common-mode reference, 0.6 V.
+   * - ibias
+     - analog
+     - Bias current, 10 uA into the pin.
+   * - phi1, phi1a, phi2
+     - vdd CMOS
+     - Sampling phase, advanced sampling phase, hold phase.
+   * - trim0 to trim4
+     - vdd CMOS
+     - Offset trim code, static, trim4 the most significant bit. A higher code raises voutp - voutn.
+   * - vdd, vddio, vss
+     - supply
+     - 1.2 V core, 3.3 V level-shifter rail, ground.
+
+Phases and timing
+-----------------
+
+The phases are applied at vdd levels with edges of 0.1 ns or faster. One period is 50 ns. The sampling
+instant is the fall of phi1a, which opens a thin-oxide switch at the virtual ground, so the instant does
+not depend on the input. phi1 falls 1 ns later and opens the input switch. phi2 rises 3 ns after that and
+joins each bottom plate to its output. The next stage samples the output when phi2 falls.
+
+.. code-block:: text
+
+    time, ns      0    1              22 23   26                     48   50 51
+                  |    |               |  |    |                      |    |  |
+    phi1     ____/~~~~~~~~~~~~~~~~~~~~~~~\___________________________________/~~
+    phi1a    ____/~~~~~~~~~~~~~~~~~~~~~~\____________________________________/~~
+    phi2     ___________________________________/~~~~~~~~~~~~~~~~~~~~~~\_________
+    voutp-n  ====== previous sample ===========X//// settling ////====== held =====
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Interval
+     - Value
+     - Note
+   * - Period
+     - 50 ns
+     - 20 MS/s
+   * - phi1a high
+     - 1 to 22 ns
+     - top plates reset to vcmi; the sample is taken at its fall
+   * - phi1 high
+     - 1 to 23 ns
+     - falls 1 ns after phi1a
+   * - phi2 high
+     - 26 to 48 ns
+     - starts 3 ns after phi1 falls, 22 ns wide
+   * - Settling to 0.1% of a 0.8 V step
+     - 20 ns at most
+     - from the 50% point of phi2 at the pin, level shifter delay included
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+   * - vdd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - vddio
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 85 C
+   * - Sampling rate
+     -
+     - 20 MS/s
+     -
+   * - Load, each output
+     -
+     - 1 pF
+     -
+   * - ibias
+     -
+     - 10 uA
+     -
+
+The signoff corners are tt (1.2 V, 3.3 V, 27 C), ss_hot (1.08 V, 3.0 V, 85 C), ss_cold (1.08 V, 3.0 V,
+0 C) and ff_cold (1.32 V, 3.6 V, 0 C). The slow corners take the passives at their worst case and the fast
+corner at their best case. The step bench also runs at ss_cold with vddio at 3.6 V, and the project's own
+rows add tt at 85 C and ff at 85 C with vdd 1.08 V and vddio 3.0 V. The crossings of the ranges that no
+corner holds are run outside CI and recorded in doc/crossings.rst.
+
+Characteristics
+---------------
+
+.. generated figures begin
+.. generated figures end
+
+Curves
+------
+
+The curves are drawn by ``make plots`` (doc/plots/plots.tcl and the gnuplot files beside it) from the
+same benches and netlists as CI uses, with the OTA and the bias generator extracted. The figures that the
+plots show are in doc/plots/figures.txt, which names the run.
+
+.. figure:: step_response.png
+
+   Differential output over holds 3 to 5 of the step bench at tt, ss_hot and ss_cold, and its error
+   against the sampled input with the 0.8 mV band of the settling row.
+
+.. figure:: loop_gain.png
+
+   Loop gain of the hold configuration, broken at the OTA outputs, at tt and ss_hot, with the crossover
+   marked.
+
+.. figure:: output_noise.png
+
+   Output noise density in hold at tt and 85 C, from ``.noise`` with the bench fixtures silent. The
+   sampled noise row adds the kT/C term of the sampling phase to its integral.
+
+.. figure:: held_spectrum.png
+
+   Spectrum of the 64 held samples of the THD bench at tt, a 0.9375 MHz sine of 0.8 Vpp differential.
+   The bin at DC is the held offset at code 16.
+
+.. figure:: trim_transfer.png
+
+   Held output offset against the trim code at tt, with zero differential input.
+
+.. figure:: ota_layout.png
+
+   OTA layout, 96.0 x 131.2 um (doc/ota_layout.py).
+
+Model
+-----
+
+model/hamsa.sv is a real-number SystemVerilog model of the macro with the macro's pins. It tracks the
+differential input while phi1 and phi1a are high and holds it at the fall of phi1a. A time of delay_ns
+after phi2 rises, the hold loop closes. The loop is an integrator of unity frequency w_u followed by a
+second pole p_2, chosen so that the loop gain w_u/s * p_2/(s + p_2) crosses over at crossover_mhz with
+phase_margin_deg of margin:
+
+.. code-block:: text
+
+    p_2 = w_c tan(PM)        w_u = w_c / sin(PM)        w_c = 2 pi crossover_mhz
+
+    target = gain * sample + (offset_mv + trim_step_mv * (code - 16)) * 1e-3
+    dz/dt  = w_u (target - y), limited to +slew_rise_v_per_us and -slew_fall_v_per_us
+    dy/dt  = p_2 (z - y)
+
+Here y is voutp - voutn. The loop opens delay_ns after phi2 falls and y then holds, so the output keeps
+the previous sample through the next sampling phase. The outputs are vcm + y/2 and vcm - y/2. An unknown
+phase or trim bit makes both outputs NaN, and with vdd below 1.0 V, vddio below 2.5 V or no bias current
+the outputs sit at vcm. The model runs at a fixed time step, 1 ps by default.
+
+The model bench (``model``, a command bench of signoff/hamsa.toml, scripts/model_bench.tcl) takes the
+parameters at each corner from three runs of the macro's blocks, runs the transistors' step bench itself,
+and runs the model in Icarus through the same step sequence:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Parameter
+     - Taken from
+   * - crossover_mhz, phase_margin_deg
+     - the hold loop's gain, benches/loop.sp
+   * - slew_rise_v_per_us, slew_fall_v_per_us
+     - the hold configuration after a charge step that kicks each top plate by about 0.5 V, the 20% to
+       80% slope of the 0.8 V differential transition each way (benches/model_slew.sp)
+   * - gain, offset_mv
+     - held values at +0.4 and -0.4 V differential input, second hold of each (benches/model_static.sp)
+   * - trim_step_mv
+     - held value at code 16 less that at code 15, same input
+   * - delay_ns
+     - from the 50% point of phi2 at the pin to phi2h at half of vddio
+
+The settling time of both is measured as the step bench measures it, from the 50% point of phi2 to the
+last time in holds 3 to 5 that the output is 0.8 mV or more from the sampled input. The bench also
+prints the settling time of the same two-pole loop without a slew limit (two_pole_settle_ns).
+
+.. generated model figures begin
+.. generated model figures end
+
+The model does not carry the transistors' overshoot after slewing. The transistors slew until the output
+is close to its final value and then overshoot by about 30 mV at tt, while the model leaves slewing about 0.25 V
+before the end and lands more softly. At tt the model therefore settles 0.9 ns early, close to the limit
+of model_agreement. The model has no static nonlinearity, no noise and no charge injection, and its trim
+steps are exactly equal.
+
+The self-checking testbench model/hamsa_tb.sv runs in ``make test``. It checks that both outputs are
+defined from time zero, that each held value lies within the gain error of its sample, that codes 15 and
+17 move the output by one trim step each way with the documented sign, that a slower rising slew gives a
+slower rising step, that a small step follows the two-pole response, that an unknown trim bit gives an
+undefined output, and that the outputs sit at vcm without bias current. tests/model_mutants.test applies
+four deliberate bugs to copies of the model (gain sign, trim sign, NaN at the start, slew limits
+swapped), and the testbench must fail on each.
+
+Two records too long for CI use the model: the trim search over 1000 offsets drawn from the measured
+untrimmed spread, and long coherent spectra. ``make model-runs`` writes them into doc/model_runs.rst.
+
+Offset trim
+-----------
+
+The trim DAC adds a differential current at the folding nodes in 32 steps. At tt one code moves the held
+output by 0.513 mV (0.417 mV at ss_cold, 0.554 mV at ff_cold, model bench), so codes 0 to 31 span about
+-8 to +8 mV around the offset at code 16.
+
+The production routine is scripts/trim.py. It holds the differential input at zero, sets a code on the
+trim pins, lets the macro run two periods, and reads the held output less the sampled input, which is
+the output offset at that code. A successive approximation from the most significant bit keeps a bit
+when the offset at the trial code is zero or below, so it ends at the highest code whose offset is not
+above zero. The routine then measures the next code up and keeps whichever of the two has the smaller
+offset, so the residual is at most half a step plus the DAC's differential nonlinearity. It takes five
+trials and the neighbour, five or six measurements in all, since the neighbour may already be one of
+the trials. An offset beyond the range ends at code
+0 or 31 and its residual is reported as it is.
+
+On a tester, vinp and vinn are tied to vcm, the phases run at 20 MS/s and each trial's offset is the
+average of the held output over many periods, because the sampled noise is about 0.24 mV rms. The code
+is then written to the trim pins and kept there. In simulation (the ``trim`` bench) one mismatch sample
+takes about 95 s of CPU time, nearly all of it in the six transients.
+
+Power
+-----
+
+The power row measures both rails while the THD sine is sampled at 20 MS/s at tt. The two level
+shifters draw about 0.19 mW of it from vddio (benches/blocks/level_shifter.sp at tt), more than the 0.15
+mW that the power budget allots to vddio. The total is within the specification's 3.5 mW.
+
+Layout
+------
+
+The OTA and the bias generator are drawn by Magic Tcl scripts (layout/ota.tcl, layout/bias.tcl) from the
+kit's device generators. The input quad and its followers are 32 single-finger units in common centroid
+between dummies, the 1:2 recycling mirrors are interdigitated, and the two halves are mirror images. Both
+cells pass the kit's DRC with no error and match their schematics in LVS. The sampler, the CMFB, the trim
+DAC and the level shifters are not drawn.
+
+Planted faults
+--------------
+
+Each planted fault is a patch applied to a copy of the design, and signoff must find the row that it
+names missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - cmfb_polarity
+     - The common-mode sense and reference pairs of the first stage swapped, reversing the common-mode
+       feedback (schematic and drawing).
+     - sample_hold_tt
+   * - cmfb_sense_one_output
+     - Both CMFB sense capacitors on voutp.
+     - settling
+   * - stage2_half_current
+     - The stage-2 current sources M13 and M14 at half width (schematic and drawing).
+     - settling
+   * - ota_quad_finger
+     - One finger of M4a on inn in the drawing.
+     - LVS (signoff/ota.toml)
+
+The macro holds no synthesised logic. The phase buffers are kit cells and the trim bits are static pins,
+so there is no OpenROAD flow and no logic fault.
+
+What is not verified
+--------------------
+
+- The sampled noise row is missed, 232 to 254 uV against 200 uV, after seven recorded attempts
+  (doc/notes/hold-noise.md). ngspice has no periodic noise analysis, so the figure is an estimate from
+  ``.noise`` in the hold configuration with kT/C added.
+- Only the OTA and the bias generator are drawn and extracted. The sampler, the CMFB, the trim DAC and
+  the level shifters are simulated from their schematics with estimated wire loads, so every row whose
+  bench holds them is met on the schematic only.
+- The offset before trim, 3 sigma, is a stretch row and is missed, about 6 mV against 4 mV.
+- At ff, 85 C, vdd 1.08 V and vddio 3.0 V, a crossing outside CI, the output common mode ends each hold
+  10 to 16 mV below vcm, so the startup criterion of 10 mV is never met there, and the folding cascodes
+  keep 60 to 68 mV of margin against the 100 mV that the design review aims for.
+- The vddio share of the power is over the plan's allotment (see Power).
+- The model is compared with the transistors on settling time alone. Its spectra and trim figures show
+  what the model carries, not the transistors.
+- signoff/pending lists every open item with its figure.
