@@ -71,12 +71,12 @@ joins each bottom plate to its output. The next stage samples the output when ph
 
 .. code-block:: text
 
-    time, ns      0    1              22 23   26                     48   50 51
-                  |    |               |  |    |                      |    |  |
-    phi1     ____/~~~~~~~~~~~~~~~~~~~~~~~\___________________________________/~~
-    phi1a    ____/~~~~~~~~~~~~~~~~~~~~~~\____________________________________/~~
-    phi2     ___________________________________/~~~~~~~~~~~~~~~~~~~~~~\_________
-    voutp-n  ====== previous sample ===========X//// settling ////====== held =====
+    ns        0                     22  26                    48
+    phi1      _/~~~~~~~~~~~~~~~~~~~~~\___________________________/~~~~
+    phi1a     _/~~~~~~~~~~~~~~~~~~~~\____________________________/~~~~
+    phi2      __________________________/~~~~~~~~~~~~~~~~~~~~~\_______
+    voutp-n   ==========================X///////////==================
+                previous sample          settling    held
 
 .. list-table::
    :header-rows: 1
@@ -146,8 +146,176 @@ corner holds are run outside CI and recorded in doc/crossings.rst.
 Characteristics
 ---------------
 
-.. generated figures begin
-.. generated figures end
+The table is signoff's spec/table.md from ``bash .ci/run`` on a clean clone of commit 0f5bc7d
+(2026-12-25), with an empty HOME. Each row is the worst over the corners named in Operating conditions.
+Source "extracted" marks a row whose bench holds only the drawn OTA and bias generator, simulated from
+their extracted netlists. "Extracted OTA and bias, other blocks schematic" marks a row whose bench also
+holds the sampler, the CMFB, the trim DAC, the level shifters and the kit's phase buffers, which are
+simulated from their schematics with estimated wire loads (signoff's "met on the schematic"). The
+model row compares the model with those transistors. The last ten rows are the project's own, derived
+in doc/design_review.rst. Every row is met but two: the sampled noise, which is open in signoff/pending,
+and the offset before trim, a stretch row that gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 6 14 24
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Source
+   * - OTA DC gain, differential, open loop
+     - at least 70
+     - 73.663
+     - dB
+     - ss_hot
+     - extracted
+   * - Phase margin of the hold configuration, 1 pF a side
+     - at least 55
+     - 69.131
+     - deg
+     - ff_cold
+     - extracted OTA and bias, other blocks schematic
+   * - 0.8 V differential step to 0.1% of its ideal value, from the start of hold
+     - at most 20
+     - 12.435
+     - ns
+     - ss_cold
+     - extracted OTA and bias, other blocks schematic
+   * - Held value against the sampled input at the end of hold, typical
+     - at most 0.8
+     - 0.4806
+     - mV
+     - tt
+     - extracted OTA and bias, other blocks schematic
+   * - Held value against the sampled input at the end of hold
+     - at most 0.8
+     - 0.6777
+     - mV
+     - ss_hot
+     - extracted OTA and bias, other blocks schematic
+   * - 0.8 V differential step to 0.1%, slow and cold with vdd 1.08 V and vddio 3.6 V
+     - at most 20
+     - 12.551
+     - ns
+     - ss_cold vddio=3.6
+     - extracted OTA and bias, other blocks schematic
+   * - Held value against the sampled input, slow and cold with vdd 1.08 V and vddio 3.6 V
+     - at most 0.8
+     - 0.4735
+     - mV
+     - ss_cold vddio=3.6
+     - extracted OTA and bias, other blocks schematic
+   * - Input offset after the trim search, every mismatch sample, typical
+     - at most 0.5
+     - 0.24081
+     - mV
+     - tt sample 9
+     - extracted OTA and bias, other blocks schematic
+   * - Input offset before trim, mean plus and minus three sigma, typical
+     - at least -4, at most 4
+     - 6.1833 (missed, stretch)
+     - mV
+     - tt, 3sigma of 20 samples
+     - extracted OTA and bias, other blocks schematic
+   * - THD of the held samples, 0.8 Vpp differential sine near 1 MHz, coherent
+     - at most -60
+     - -99.24
+     - dBc
+     - ff_cold
+     - extracted OTA and bias, other blocks schematic
+   * - Sampled noise in hold, rms differential, at 85 C: OTA part from .noise plus kT/C
+     - at most 200
+     - 254.02 (missed)
+     - uV
+     - ff_cold temp=85
+     - extracted OTA and bias, other blocks schematic
+   * - Power from both rails while sampling the THD sine at 20 MS/s
+     - at most 3.5
+     - 2.6511
+     - mW
+     - tt
+     - extracted OTA and bias, other blocks schematic
+   * - Model's settling time to 0.1% against the transistors', same corner
+     - at most 10
+     - 9.9767
+     - %
+     - tt
+     - model against transistors (OTA, bias extracted)
+   * - Phase margin of the common-mode loop in hold
+     - at least 45
+     - 91.444
+     - deg
+     - ff_cold
+     - extracted OTA and bias, other blocks schematic
+   * - From the end of the supply ramp until the output common mode stays within 10 mV of vcm
+     - at most 2
+     - 0.0979
+     - us
+     - ss_hot
+     - extracted OTA and bias, other blocks schematic
+   * - OTA DC gain, typical at 85 C
+     - at least 70
+     - 72.956
+     - dB
+     - tt temp=85
+     - extracted
+   * - 0.8 V differential step to 0.1%, typical at 85 C
+     - at most 20
+     - 9.5674
+     - ns
+     - tt temp=85
+     - extracted OTA and bias, other blocks schematic
+   * - Held value against the sampled input, typical at 85 C
+     - at most 0.8
+     - 0.5436
+     - mV
+     - tt temp=85
+     - extracted OTA and bias, other blocks schematic
+   * - OTA DC gain, fast at 85 C with vdd 1.08 V
+     - at least 70
+     - 71.351
+     - dB
+     - ff_cold temp=85 vdd=1.08
+     - extracted
+   * - 0.8 V differential step to 0.1%, fast at 85 C with vdd 1.08 V and vddio 3.0 V
+     - at most 20
+     - 11.492
+     - ns
+     - ff_cold temp=85 vdd=1.08 vddio=3.0
+     - extracted OTA and bias, other blocks schematic
+   * - Held value against the sampled input, fast at 85 C with vdd 1.08 V and vddio 3.0 V
+     - at most 0.8
+     - 0.6262
+     - mV
+     - ff_cold temp=85 vdd=1.08 vddio=3.0
+     - extracted OTA and bias, other blocks schematic
+   * - Peak output common-mode deviation from vcm during the hold of a 0.8 V step
+     - at most 100
+     - 58.757
+     - mV
+     - ff_cold
+     - extracted OTA and bias, other blocks schematic
+   * - Output common-mode error at the end of hold
+     - at most 20
+     - 9.8575
+     - mV
+     - ss_cold
+     - extracted OTA and bias, other blocks schematic
+   * - Largest loop gain of the first-stage common-mode loop in hold; below 0 dB it cannot oscillate
+     - at most -6
+     - -18.948
+     - dB
+     - ff_cold
+     - extracted OTA and bias, other blocks schematic
+   * - Output at the 50% point of phi2 against the previous sample
+     - at most 20
+     - 13.186
+     - mV
+     - ff_cold
+     - extracted OTA and bias, other blocks schematic
 
 Curves
 ------
@@ -207,8 +375,8 @@ phase or trim bit makes both outputs NaN, and with vdd below 1.0 V, vddio below 
 the outputs sit at vcm. The model runs at a fixed time step, 1 ps by default.
 
 The model bench (``model``, a command bench of signoff/hamsa.toml, scripts/model_bench.tcl) takes the
-parameters at each corner from three runs of the macro's blocks, runs the transistors' step bench itself,
-and runs the model in Icarus through the same step sequence:
+parameters at each corner from three runs of its own on the transistors, runs the transistors' step
+bench itself, and runs the model in Icarus through the same step sequence:
 
 .. list-table::
    :header-rows: 1
@@ -232,8 +400,77 @@ The settling time of both is measured as the step bench measures it, from the 50
 last time in holds 3 to 5 that the output is 0.8 mV or more from the sampled input. The bench also
 prints the settling time of the same two-pole loop without a slew limit (two_pole_settle_ns).
 
-.. generated model figures begin
-.. generated model figures end
+The model bench's figures in the same CI run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - crossover_mhz
+     - 122.31
+     - 95.84
+     - 118.27
+     - 145.04
+   * - phase_margin_deg
+     - 72.3
+     - 74.0
+     - 77.7
+     - 69.1
+   * - slew_rise_v_per_us
+     - 227.1
+     - 155.3
+     - 169.4
+     - 292.1
+   * - slew_fall_v_per_us
+     - 209.0
+     - 148.5
+     - 144.6
+     - 266.7
+   * - gain
+     - 0.999504
+     - 0.999314
+     - 0.999506
+     - 0.999629
+   * - offset_mv
+     - 0.317
+     - 0.405
+     - 0.426
+     - 0.242
+   * - trim_step_mv
+     - 0.513
+     - 0.520
+     - 0.417
+     - 0.554
+   * - delay_ns
+     - 0.712
+     - 1.112
+     - 0.998
+     - 0.518
+   * - Settling, transistors, ns
+     - 9.45
+     - 9.77
+     - 12.43
+     - 7.26
+   * - Settling, model, ns
+     - 8.51
+     - 10.25
+     - 11.83
+     - 7.23
+   * - Settling, two poles without slew limit, ns
+     - 7.10
+     - 6.96
+     - 8.93
+     - 6.00
+   * - settle_error_pct (model_agreement)
+     - 9.98
+     - 4.89
+     - 4.86
+     - 0.36
 
 The model does not carry the transistors' overshoot after slewing. The transistors slew until the output
 is close to its final value and then overshoot by about 30 mV at tt, while the model leaves slewing about 0.25 V
@@ -256,7 +493,7 @@ Offset trim
 -----------
 
 The trim DAC adds a differential current at the folding nodes in 32 steps. At tt one code moves the held
-output by 0.513 mV (0.417 mV at ss_cold, 0.554 mV at ff_cold, model bench), so codes 0 to 31 span about
+output by 0.513 mV (0.417 mV at ss_cold, 0.554 mV at ff_cold, from the model bench in the CI run), so codes 0 to 31 span about
 -8 to +8 mV around the offset at code 16.
 
 The production routine is scripts/trim.py. It holds the differential input at zero, sets a code on the
@@ -278,8 +515,9 @@ Power
 -----
 
 The power row measures both rails while the THD sine is sampled at 20 MS/s at tt. The two level
-shifters draw about 0.19 mW of it from vddio (benches/blocks/level_shifter.sp at tt), more than the 0.15
-mW that the power budget allots to vddio. The total is within the specification's 3.5 mW.
+shifters draw about 0.19 mW of it from vddio, 93 uW each at tt in benches/blocks/level_shifter.sp (``make
+blocks`` on 2026-12-25 at commit 0f5bc7d), more than the 0.15 mW that the power budget allots to vddio.
+The total, 2.65 mW in the CI run, is within the specification's 3.5 mW.
 
 Layout
 ------
@@ -316,6 +554,13 @@ names missed.
    * - ota_quad_finger
      - One finger of M4a on inn in the drawing.
      - LVS (signoff/ota.toml)
+
+stage2_half_current also moves the model's parameters. With the patch applied to a copy of the design,
+the model bench (``signoff sim`` at tt and ss_hot, run by hand on 2026-12-25) measured a rising and a
+falling slew rate of 146 and 91 V/us at tt against 227 and 209 V/us without it, and 101 and 86 V/us at
+ss_hot against 155 and 148 V/us. The phase margin at ss_hot fell from 74 to 54 degrees, and the
+transistors did not settle within the hold (21.8 ns at every corner in the CI run). CI runs the fault on
+the settling row alone.
 
 The macro holds no synthesised logic. The phase buffers are kit cells and the trim bits are static pins,
 so there is no OpenROAD flow and no logic fault.

@@ -47,7 +47,7 @@ Plan
        sampler gained a top-plate shorting switch (doc/notes/top-plate-kick.md).
      - Row previous_sample: ``step`` prints ``previous_sample_mv``, the output at the 50% point of phi2
        against the previous sample, at most 20 mV at every corner. With the OTA and bias generator
-       extracted it is 8.5 to 13.2 mV.
+       extracted it is 9.4 to 13.2 mV in the recorded run.
    * - R4
      - Load gates on a large resistor start with the loads off, or leave a slow doublet.
      - blocking

@@ -40,7 +40,7 @@ both outputs are driven. The core runs from
 
 ## Results
 
-The tables are signoff's spec/table.md from `bash .ci/run` on a clean clone of this repository (2026-12-25, commit 8f6e30a), with an empty HOME. Every bench simulates the OTA and the bias generator from their extracted netlists. Status "met" marks a row whose bench holds only those two drawn cells. "Met on the schematic" marks a row whose bench also holds the blocks that are not drawn (sampler, CMFB, trim DAC, level shifters and the kit's phase buffers), which are simulated from their schematics with estimated wire loads. The noise row and the model row are open and listed in signoff/pending, and the offset before trim is a stretch row. The last nine rows are the project's own: the hot and fast-hot cases of design review D1, the output common mode of D3 and the first-stage common-mode loop of D5. Their limits are derived in doc/design_review.rst.
+The tables are signoff's spec/table.md from `bash .ci/run` on a clean clone of this repository (2026-12-25, commit 0f5bc7d), with an empty HOME. The run took 1777 s on 8 cores. Every bench simulates the OTA and the bias generator from their extracted netlists. Status "met" marks a row whose bench holds only those two drawn cells. "Met on the schematic" marks a row whose bench also holds the blocks that are not drawn (sampler, CMFB, trim DAC, level shifters and the kit's phase buffers), which are simulated from their schematics with estimated wire loads. The noise row is open and listed in signoff/pending, and the offset before trim is a stretch row. The last ten rows are the project's own: the hot and fast-hot cases of design review D1, the output common mode of D3, the first-stage common-mode loop of D5 and the previous sample at the start of hold of R3. Their limits are derived in doc/design_review.rst. signoff ended the run SIGNOFF OPEN, with only the noise row open, and all three planted circuit faults were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The tables are signoff's spec/table.md from `bash .ci/run` on a clean clone of t
 | THD of the held samples, 0.8 Vpp differential sine near 1 MHz, coherent | at most -60 | -99.24 | dBc | ff_cold | -105.35 | -99.24 | met on the schematic |
 | Sampled noise in hold, rms differential, at 85 C: OTA part from .noise plus kT/C | at most 200 | 254.02 | uV | ff_cold temp=85 | 232.32 | 254.02 | missed on the schematic |
 | Power from both rails while sampling the THD sine at 20 MS/s | at most 3.5 | 2.6511 | mW | tt | 2.6511 | 2.6511 | met on the schematic |
-| Model's settling time to 0.1% against the transistors', same corner | at most 10 |  | % |  |  |  | not measured |
+| Model's settling time to 0.1% against the transistors', same corner | at most 10 | 9.9767 | % | tt | 0.3583 | 9.9767 | met on the schematic |
 | Phase margin of the common-mode loop in hold | at least 45 | 91.444 | deg | ff_cold | 91.444 | 93.023 | met on the schematic |
 | From the end of the supply ramp until the output common mode stays within 10 mV of vcm | at most 2 | 0.0979 | us | ss_hot | 0 | 0.0979 | met on the schematic |
 | OTA DC gain, typical at 85 C | at least 70 | 72.956 | dB | tt temp=85 | 72.956 | 72.956 | met |
@@ -68,6 +68,9 @@ The tables are signoff's spec/table.md from `bash .ci/run` on a clean clone of t
 | Peak output common-mode deviation from vcm during the hold of a 0.8 V step | at most 100 | 58.757 | mV | ff_cold | 22.335 | 58.757 | met on the schematic |
 | Output common-mode error at the end of hold | at most 20 | 9.8575 | mV | ss_cold | 2.6552 | 9.8575 | met on the schematic |
 | Largest loop gain of the first-stage common-mode loop in hold; below 0 dB it cannot oscillate | at most -6 | -18.948 | dB | ff_cold | -20.309 | -18.948 | met on the schematic |
+| Output at the 50% point of phi2 against the previous sample | at most 20 | 13.186 | mV | ff_cold | 9.3897 | 13.186 | met on the schematic |
+
+The model row compares the real-number model (model/hamsa.sv) with the transistors at each corner. Its parameters, the settling times it compares and the two-pole estimate of design review R2 are in the datasheet, doc/datasheet.rst, which also holds the pins, timing, curves and the trim procedure.
 
 signoff/ota.toml judges the drawn cells alone. Both pass DRC with zero errors and LVS, the planted layout fault is caught by LVS, and the run ends SIGNOFF PASS. Its rows are the locked DC gain on the extracted OTA (the first row above, from the same bench) and the project's own rows on scripts/rule_check.py:
 
