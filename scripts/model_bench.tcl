@@ -5,6 +5,7 @@ proc fail {message} {
 }
 
 source [file join [file dirname [info script]] text_file.tcl]
+source [file join [file dirname [info script]] spice_deck.tcl]
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 
@@ -16,26 +17,14 @@ set start_ns 26.05
 set end_ns 47.9
 set band_v 0.8e-3
 
-proc required {name kind} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-    set path [file normalize $env($name)]
-    if {($kind eq "file" && ![file isfile $path]) || ($kind eq "folder" && ![file isdirectory $path])} {
-        fail "$name names no $kind: $env($name)"
-    }
-    return $path
-}
-
-# a bench deck without its title line and .end, then the corner's header and cells; the header
-# comes last because a later .param wins, so the deck's own vdd and vddio give way to the corner's
+# a bench deck under a title of its own, then the corner's header and cells; the header comes last
+# because a later .param wins, so the deck's own vdd and vddio give way to the corner's
 proc derive_deck {bench title header netlist} {
-    set lines [split [string trimright [read_text $bench deck] \n] \n]
+    set lines [bench_lines $bench]
     if {[llength $lines] < 2} {
         fail "$bench holds no deck"
     }
-    return [join [list "* $title" {*}[inline [lrange $lines 1 end]] ".include \"$header\"" ".include \"$netlist\"" ".end" ""] \n]
+    return [join [list "* $title" {*}[inline $lines] ".include \"$header\"" ".include \"$netlist\"" ".end" ""] \n]
 }
 
 # the project's own includes are copied in, because ngspice substitutes the $variables of a
@@ -58,15 +47,6 @@ proc inline {lines {depth 0}} {
         lappend body $line
     }
     return $body
-}
-
-proc check_log {text what} {
-    set pattern {(?i)^\s*(error|fatal)\b|\serror:|no such vector|simulation\(s\) aborted|failed!|timestep too small|undefined parameter|unable to open|circuit not parsed|segmentation fault}
-    foreach line [split $text \n] {
-        if {[regexp $pattern $line]} {
-            fail "$what: [string trim $line]"
-        }
-    }
 }
 
 # "name = value" lines of ngspice's print; each name must appear once, as a finite number
@@ -92,9 +72,7 @@ proc figures {text names what} {
 proc run_deck {folder name text figure_names} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
+    write_text $deck $text
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         fail "ngspice on $name.sp: $message"
     }

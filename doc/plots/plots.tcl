@@ -11,31 +11,8 @@ proc fail {message} {
 }
 
 source [file join $root scripts text_file.tcl]
+source [file join $root scripts spice_deck.tcl]
 source [file join $here measure.tcl]
-
-set error_pattern {^\s*(error|fatal)\b|error:|no such vector|simulation\(s\) aborted|interrupted due to error|failed!|undefined parameter|unable to open|no such command|is not a valid|too (few|many) parameters|circuit not parsed|timestep too small|segmentation fault|core dumped|transient op}
-
-proc required {name kind} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-    set path $env($name)
-    if {($kind eq "file" && ![file isfile $path]) || ($kind eq "folder" && ![file isdirectory $path])} {
-        fail "$name names no $kind: $path"
-    }
-    file normalize $path
-}
-
-# a bench's lines inside another deck: its title becomes a comment and its .end is left out
-proc bench_lines {path} {
-    set lines [split [string trimright [read_text [file join $::root $path] bench] \n] \n]
-    set body [lmap line [lrange $lines 1 end] {
-        if {[string tolower [string trim $line]] eq ".end"} continue
-        set line
-    }]
-    linsert $body 0 "* [lindex $lines 0]"
-}
 
 proc edit {lines anchor where addition} {
     set matches [lsearch -all -exact [lmap line $lines {string trim $line}] $anchor]
@@ -164,11 +141,7 @@ proc simulate {bench arguments} {
     cd $folder
     set status [catch {exec ngspice -b $deck >& $log} message]
     set text [read_text $log log]
-    foreach line [split $text \n] {
-        if {[regexp -nocase -- $::error_pattern $line]} {
-            fail "ngspice reported in $log: [string trim $line]"
-        }
-    }
+    check_log $text "ngspice reported in $log"
     if {$status != 0} {
         fail "ngspice failed on $deck: $message"
     }
