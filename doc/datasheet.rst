@@ -473,7 +473,8 @@ The model bench's figures in the same CI run:
      - 0.36
 
 The model does not carry the transistors' overshoot after slewing. The transistors slew until the output
-is close to its final value and then overshoot by about 30 mV at tt, while the model leaves slewing about 0.25 V
+is close to its final value and then overshoot by about 30 mV at tt (the model bench's step deck
+at tt, run by hand on 2026-12-25 with its waveform written), while the model leaves slewing about 0.25 V
 before the end and lands more softly. At tt the model therefore settles 0.9 ns early, close to the limit
 of model_agreement. The model has no static nonlinearity, no noise and no charge injection, and its trim
 steps are exactly equal.
@@ -509,7 +510,7 @@ the trials. An offset beyond the range ends at code
 On a tester, vinp and vinn are tied to vcm, the phases run at 20 MS/s and each trial's offset is the
 average of the held output over many periods, because the sampled noise is about 0.24 mV rms. The code
 is then written to the trim pins and kept there. In simulation (the ``trim`` bench) one mismatch sample
-takes about 95 s of CPU time, nearly all of it in the six transients.
+takes about 95 s of CPU time, nearly all of it in the transients (doc/cpu_time.rst, commit 8f6e30a).
 
 Power
 -----
@@ -555,8 +556,8 @@ names missed.
      - One finger of M4a on inn in the drawing.
      - LVS (signoff/ota.toml)
 
-stage2_half_current also moves the model's parameters. With the patch applied to a copy of the design,
-the model bench (``signoff sim`` at tt and ss_hot, run by hand on 2026-12-25) measured a rising and a
+stage2_half_current also moves the model's parameters. With the patch applied to a copy of commit ef22bc2,
+whose circuit is that of the CI run, the model bench (``signoff sim`` at tt and ss_hot, run by hand on 2026-12-25) measured a rising and a
 falling slew rate of 146 and 91 V/us at tt against 227 and 209 V/us without it, and 101 and 86 V/us at
 ss_hot against 155 and 148 V/us. The phase margin at ss_hot fell from 74 to 54 degrees, and the
 transistors did not settle within the hold (21.8 ns at every corner in the CI run). CI runs the fault on
@@ -568,16 +569,17 @@ so there is no OpenROAD flow and no logic fault.
 What is not verified
 --------------------
 
-- The sampled noise row is missed, 232 to 254 uV against 200 uV, after seven recorded attempts
+- The sampled noise row is missed, 232 to 254 uV against 200 uV in the CI run, after seven recorded attempts
   (doc/notes/hold-noise.md). ngspice has no periodic noise analysis, so the figure is an estimate from
   ``.noise`` in the hold configuration with kT/C added.
 - Only the OTA and the bias generator are drawn and extracted. The sampler, the CMFB, the trim DAC and
   the level shifters are simulated from their schematics with estimated wire loads, so every row whose
   bench holds them is met on the schematic only.
-- The offset before trim, 3 sigma, is a stretch row and is missed, about 6 mV against 4 mV.
+- The offset before trim, 3 sigma, is a stretch row and is missed, 6.18 mV against 4 mV in the CI run.
 - At ff, 85 C, vdd 1.08 V and vddio 3.0 V, a crossing outside CI, the output common mode ends each hold
-  10 to 16 mV below vcm, so the startup criterion of 10 mV is never met there, and the folding cascodes
-  keep 60 to 68 mV of margin against the 100 mV that the design review aims for.
+  10 to 16 mV below vcm, so the startup criterion of 10 mV is never met there (doc/crossings.rst), and
+  the folding cascodes keep 60 to 68 mV of margin against the 100 mV that the design review aims for
+  (measured on the schematics, as signoff/pending says).
 - The vddio share of the power is over the plan's allotment (see Power).
 - The model is compared with the transistors on settling time alone. Its spectra and trim figures show
   what the model carries, not the transistors.
