@@ -48,7 +48,7 @@ module hamsa #(
     real rate;
     logic closed = 1'b0;
 
-    // sampling
+    // the hold uses only the input at the end of tracking
     always @(negedge phi1a)
         sample = vinp - vinn;
 
@@ -65,9 +65,6 @@ module hamsa #(
     end
 
     always #(time_step_ps*1e-3) begin
-        if (phi1 === 1'b1 && phi1a === 1'b1)
-            sample = vinp - vinn;
-
         if (unpowered) begin
             y = 0.0;
             z = 0.0;
