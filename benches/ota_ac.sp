@@ -1,4 +1,4 @@
-hamsa ota_ac: open-loop gain of the ota, loaded as in hold
+hamsa ota_ac: open-loop gain of the ota with its load gates held at their bias, loaded as in hold
 
 .include spice/hamsa.spice
 .param vdd=1.2 vddio=3.3
@@ -37,6 +37,8 @@ binn finn 0 v=v(vcmi)+0.5*(v(outp)-v(outn))
 rinn inn finn 1e8 noisy=0
 bcmfb fcmfb 0 v=0.5*(v(outp)+v(outn))-v(vcm)+v(vbcm)
 rcmfb cmfb fcmfb 1e8 noisy=0
+* the load gates sit on vbl through 10 Mohm, a corner near 25 kHz with the 0.5 pF coupling caps and the gates, so the
+* gain read at 10 Hz is that of the ota with its loads held at their bias as in sampling, not floating as in hold
 rgp gp vbl 1e7 noisy=0
 rgn gn vbl 1e7 noisy=0
 

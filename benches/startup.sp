@@ -26,9 +26,11 @@ vphi2 phi2_src 0 pulse(0 {vdd} 26n 0.1n 0.1n 21.9n 50n)
 
 .control
 let worst = 0
+* gates at 0 V with the core rail first, then at the core rail with the i/o rail first
+let order = 1
 foreach case 0 1
   alterparam gate=$case
-  alterparam vddfirst=$case
+  alterparam vddfirst=$&order
   reset
   run
   let outcm = 0.5*(v(voutp) + v(voutn))
@@ -44,6 +46,7 @@ foreach case 0 1
     let k = k + 1
   end
   let worst = max(worst, settled - 1u)
+  let order = 0
 end
 let startup_us = worst*1e6
 print startup_us

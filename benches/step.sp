@@ -35,7 +35,7 @@ vphi2 phi2_src 0 pwl(0 0 26n 0 26.1n {vdd} 48n {vdd} 48.1n 0 76n 0 76.1n {vdd} 9
 bcmfbstart xdut.cmfb 0 i={1m*(v(xdut.cmfb) - v(xdut.xcore.vbcm))*(time < 0.5n ? 1 : 0)}
 .ic v(xdut.gp)={vdd-0.55} v(xdut.gn)={vdd-0.55}
 
-.save v(voutp) v(voutn) v(vinp) v(vinn) v(vcm) v(xdut.xcore.foldp) v(xdut.xcore.foldn)
+.save v(voutp) v(voutn) v(vinp) v(vinn) v(vcm) v(xdut.xcore.foldp) v(xdut.xcore.foldn) v(vddio) i(vddio)
 .tran 20p 376n
 
 .control
@@ -85,6 +85,10 @@ meas tran sampled7 find ind at=322n
 meas tran at20 find outd at=346.05n
 meas tran at45 find outd at=371.05n
 
+* i/o rail power over periods 5 and 6, level shifters and the hv switch gates they drive
+let io_power = -v(vddio)*i(vddio)
+meas tran io_power_avg avg io_power from=200n to=300n
+
 let settle_ns = settle_worst*1e9
 let hold_error_mv = hold_worst*1e3
 let previous_sample_mv = previous_worst*1e3
@@ -94,7 +98,8 @@ let slew_ns = slew_worst*1e9
 let cm_peak_mv = cm_peak_worst*1e3
 let cm_end_mv = cm_end_worst*1e3
 let fold_peak_v = fold_peak_worst
-print settle_ns hold_error_mv previous_sample_mv error_20ns_mv error_45ns_mv slew_ns cm_peak_mv cm_end_mv fold_peak_v
+let vddio_uw = io_power_avg*1e6
+print settle_ns hold_error_mv previous_sample_mv error_20ns_mv error_45ns_mv slew_ns cm_peak_mv cm_end_mv fold_peak_v vddio_uw
 .endc
 
 .end
