@@ -79,18 +79,19 @@ proc strap {name net k} {
     return [list $xa $xb $y]
 }
 
-# gate bar to a metal3 lane k in the gap beyond the gate; reach is the tallest finger of the row
+# gate bar to a metal3 lane k in the gap beyond the gate, at the device's outer end, so mirrored
+# devices have mirrored contacts; reach is the tallest finger of the row
 proc gatelane {name k reach} {
     global dev
     set w [dict get $dev $name w]
     set side [dict get $dev $name side]
-    set x [lindex [dict get $dev $name xs] 0]
+    set xs [dict get $dev $name xs]
+    set x [expr {[lindex $xs 0] + [lindex $xs end] > 0.001 ? [lindex $xs end] : [lindex $xs 0]}]
     rect metal1 [expr {$x - 0.15}] [at $name [expr {$w + 0.14}]] [expr {$x + 0.15}] [at $name [expr {$w + 0.60}]]
     cut via1 $x [at $name [expr {$w + 0.45}]]
     set y [at $name [expr {$reach + 1.0 + 0.6 * $k}]]
     rect metal2 [expr {$x - 0.1}] [at $name [expr {$w + 0.30}]] [expr {$x + 0.1}] [expr {$y + 0.15 * $side}]
     cut via2 $x $y
-    set xs [dict get $dev $name xs]
     set xa [expr {[lindex $xs 0] - 0.6}]
     set xb [expr {[lindex $xs end] + 0.6}]
     rect metal3 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
@@ -155,16 +156,20 @@ proc rowy {row net} {
     error "row $row has no track for $net"
 }
 
-# straps, gate lane and risers of one device; lanes holds the strap lane of each net
+# straps, gate lane and risers of one device; lanes holds the strap lane of each net.
+# The net of the outer strip rises at the outer end, so a device right of the axis is the mirror
+# image of its partner even where the strips read the same both ways.
 proc connect {row name lanes reach} {
     global dev
     set xs [dict get $dev $name xs]
     set strips [dict get $dev $name strips]
-    set first [lindex $strips 0]
+    set inner [expr {[lindex $xs 0] + [lindex $xs end] > 0.001 ? [lindex $xs 0] - 0.45 : [lindex $xs end] + 0.45}]
+    set outer [expr {[lindex $xs 0] + [lindex $xs end] > 0.001 ? [lindex $xs end] + 0.45 : [lindex $xs 0] - 0.45}]
+    set first [lindex $strips [expr {[lindex $xs 0] + [lindex $xs end] > 0.001 ? "end" : 0}]]
     foreach net [lsort -unique $strips] {
         set k [expr {[dict exists $lanes $net] ? [dict get $lanes $net] : [dict get $lanes [other $net]]}]
         set segment [strap $name $net $k]
-        set x [expr {$net eq $first ? [lindex $xs 0] - 0.45 : [lindex $xs end] + 0.45}]
+        set x [expr {$net eq $first ? $outer : $inner}]
         pin $segment $x $net [rowy $row $net]
     }
     set gate [dict get $dev $name gate]
@@ -342,7 +347,11 @@ set quad_name {Fp Mfp Fn Mfn a M4a b M4b c M4c d M4d dummy dummy}
 set quad_lanes {xp 0 xn 1 vdd 2 da 3 dc 4 foldp 5 foldn 6 yp 7 yn 8}
 set quad_pitch [expr {0.78 + 0.30 + 0.5}]
 set quad_units {}
-foreach e [list $q1 $q2] side {-1 1} rowname {q1 q2} {
+# q2 holds each unit's partner where q1 holds the unit, so the strips beside xp in one row lie
+# beside xn in the other
+set partner {Fp Fn Fn Fp a c c a b d d b dummy dummy}
+set quad_rows [list $quad_row [lmap unit $quad_row {dict get $partner $unit}]]
+foreach e [list $q1 $q2] side {-1 1} rowname {q1 q2} quad_row $quad_rows {
     set count [llength $quad_row]
     for {set i 0} {$i < $count} {incr i} {
         set unit [lindex $quad_row $i]
@@ -358,10 +367,12 @@ set quad_end [expr {(([llength $quad_row] - 1) / 2.0) * $quad_pitch + 0.54}]
 set q1_units [lrange $quad_units 0 [expr {[llength $quad_row] - 1}]]
 set q2_units [lrange $quad_units [llength $quad_row] end]
 
-# quad straps and gate lanes leave at the end of their side; one riser a net joins both rows
+# quad straps and gate lanes leave at the end of their side; one riser a net joins both rows.
+# Every lane runs to both ends, and q2 takes the mirror net's lane, so the halves see the same
+# length and neighbours although the common-centroid units of a pair are not mirror images.
 proc join_rows {low high x net} {
-    set low [stretch $low $x]
-    set high [stretch $high $x]
+    set low [stretch [stretch $low $x] [expr {-$x}]]
+    set high [stretch [stretch $high $x] [expr {-$x}]]
     cut via3 $x [lindex $low 2]
     riser $x [lindex $high 2] [rowy Q $net]
     rect metal4 [expr {$x - 0.12}] [expr {[lindex $low 2] - 0.15}] [expr {$x + 0.12}] [lindex $high 2]
@@ -369,16 +380,16 @@ proc join_rows {low high x net} {
 }
 foreach side {-1 1} exits {{xp vdd da foldp yp} {xn vdd dc foldn yn}} {
     foreach net $exits slot {0 1 2 3 4} {
-        set k [dict get $quad_lanes $net]
-        join_rows [groupstrap $q1_units $net $k] [groupstrap $q2_units $net $k] \
+        join_rows [groupstrap $q1_units $net [dict get $quad_lanes $net]] \
+            [groupstrap $q2_units $net [dict get $quad_lanes [other $net]]] \
             [expr {$side * ($quad_end + 0.75 + 0.5 * $slot)}] $net
     }
 }
 
 # inp below and above on the left, inn on the right, the dummies' gates to vdd on both sides
-foreach net {inp inn vdd} k {0 1 2} slot {5 5 6} sides {-1 1 {-1 1}} {
+foreach net {inp inn vdd} k1 {0 1 2} k2 {1 0 2} slot {5 5 6} sides {-1 1 {-1 1}} {
     foreach side $sides {
-        join_rows [grouplane $q1_units $net $k 6] [grouplane $q2_units $net $k 6] \
+        join_rows [grouplane $q1_units $net $k1 6] [grouplane $q2_units $net $k2 6] \
             [expr {$side * ($quad_end + 0.75 + 0.5 * $slot)}] $net
     }
 }
@@ -472,7 +483,7 @@ foreach side {-1 1} cap {Cgn Cgp} top {gn gp} bottom {yp yn} ytop {110.7 109.6} 
 set edge [expr {max($nwidth, $pwidth) + 2.5}]
 # the quasi-floating load gates go innermost with vss beside them, away from every swinging net
 set left {gp vss vdd o1p foldp da ga yp xp outp dp2 cs cr cn}
-set right {gn vss vdd o1n foldn dc gc yn xn outn dn2}
+set right {gn vss vdd o1n foldn dc gc yn xn outn dn2 cs cr cn}
 foreach net $left i [lsearch -all $left *] { spine $net [expr {-$edge - 0.5 * $i}] }
 foreach net $right i [lsearch -all $right *] { spine $net [expr {$edge + 0.5 * $i}] }
 paint_tracks
