@@ -90,9 +90,9 @@ C {lab_pin.sym} 400 570 0 0 {name=l40 lab=vcmi}
 C {lab_pin.sym} 400 630 0 0 {name=l41 lab=vss}
 T {phase and vcmi lines span both sides, about 70 um} -160 680 0 0 0.2 0.2 {}
 T {differential short of the top plates} 500 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -500 0 0 {name=M7 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -500 0 0 {name=M7 l=0.13u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -530 0 0 {name=l90 lab=topp}
 C {lab_pin.sym} 580 -500 0 0 {name=l91 lab=phi1a_b}
 C {lab_pin.sym} 620 -470 0 0 {name=l92 lab=topn}
 C {lab_pin.sym} 620 -500 0 0 {name=l93 lab=vss}
-T {30u: shorts the kick of the new input, which the open-loop ota would otherwise slew on; wider injects more charge} 640 -560 0 0 0.2 0.2 {}
+T {30u: shorts the kick of the new input, which the open-loop ota would otherwise slew on; wider injects more charge. An odd finger count gives topp and topn equal junctions} 640 -560 0 0 0.2 0.2 {}
