@@ -253,7 +253,7 @@ proc tie {kind x0 y0 x1 y1 net ytrack xs} {
 
 set rowtracks {
     N1 {vss 51.8 o1p 52.4 foldp 53.0 da 53.6 ga 54.2 yp 54.8 outp 55.4 cs 56.0 cr 56.6 cmfb 57.2 vbnc 57.8 vbn 58.4}
-    N2 {phi1h 60.0 cn 61.2 cnk 61.8 da 62.4 ga 63.0 foldn 63.6 foldp 64.2 dp2 64.8 vbl 65.4 gp 66.0 vss 66.6}
+    N2 {phi1h 60.0 cn 61.2 cnk 61.8 da 62.4 ga 63.0 dp2 63.6 vbl 64.2 gp 64.8 foldn 66.0 vss 66.6 foldp 67.2}
     P1 {vdd 70.2 gp 70.8 vbpc 71.4 o1p 72.0 foldp 72.6 dp2 73.2 sp 73.8 cs 74.4 cr 75.0 cn 75.6}
     Q {xp 87.2 vdd 87.8 da 88.4 foldp 89.6 yp 90.2 inp 91.4}
     P4 {vdd 108.3 xp 107.7 yp 107.1 outp 106.5 vbp2 105.9}
@@ -415,6 +415,12 @@ foreach y {59.4 60.6} {
     reach vss $y [expr {-$nwidth}]
     reach vss $y $nwidth
 }
+
+# the fold nodes span both halves in N2, so each runs between vss tracks to see the same neighbours
+foreach y {65.4 67.8} {
+    reach vss $y [expr {-$nwidth}]
+    reach vss $y $nwidth
+}
 rect nwell [expr {-$pwidth - 2.0}] 68.0 [expr {$pwidth + 2.0}] 110.3
 tie n [expr {-$pwidth - 1.0}] 68.4 [expr {$pwidth + 1.0}] 68.9 vdd 70.2 $pstack
 tie n [expr {-$quad_end}] 87.6 $quad_end 88.1 vdd 87.8 [list [expr {-$quad_end + 0.3}] [expr {$quad_end - 0.3}]]
@@ -464,8 +470,13 @@ foreach side {-1 1} cap {Ccp Ccn} res {Rzp Rzn} top {o1p o1n} bottom {mp mn} out
 }
 property MASKHINTS_EXTBLOCK $extblock
 
-# load-gate caps above the devices, plates: top gn/gp, bottom yp/yn
-foreach side {-1 1} cap {Cgn Cgp} top {gn gp} bottom {yp yn} ytop {110.7 109.6} {
+# load-gate caps above the devices, plates: top gn/gp, bottom yp/yn; the two top-plate tracks cross
+# the axis, so each runs between vdd tracks
+foreach y {109.7 111.1} {
+    reach vdd $y [expr {-$pwidth}]
+    reach vdd $y $pwidth
+}
+foreach side {-1 1} cap {Cgn Cgp} top {gn gp} bottom {yp yn} ytop {110.4 109.0} {
     set llx [expr {$side < 0 ? -20.4 : 1.2}]
     box ${llx}um 112.0um ${llx}um 112.0um
     magic::gencell sg13g2::cap_cmim $cap w 18 l 18
@@ -474,8 +485,8 @@ foreach side {-1 1} cap {Cgn Cgp} top {gn gp} bottom {yp yn} ytop {110.7 109.6} 
     reach $bottom 121.3 $tab
     set tab [expr {$side * 10.0}]
     rect metal6 [expr {$tab - 1.0}] [expr {$ytop - 0.8}] [expr {$tab + 1.0}] 113.2
-    rect via5 [expr {$tab - 0.5}] [expr {$ytop - 0.4}] [expr {$tab + 0.5}] [expr {$ytop + 0.4}]
-    rect metal5 [expr {$tab - 0.6}] [expr {$ytop - 0.5}] [expr {$tab + 0.6}] [expr {$ytop + 0.5}]
+    rect via5 [expr {$tab - 0.31}] [expr {$ytop - 0.31}] [expr {$tab + 0.31}] [expr {$ytop + 0.31}]
+    rect metal5 [expr {$tab - 0.31}] [expr {$ytop - 0.31}] [expr {$tab + 0.31}] [expr {$ytop + 0.31}]
     reach $top $ytop $tab
 }
 
