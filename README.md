@@ -100,7 +100,10 @@ follower sinks, the recycling mirrors and the clamps, and above them, in one NWe
 and cascodes, the input quad and the stage-2 sources. Each device has metal3 straps over its fingers,
 metal4 risers join them to metal5 tracks, and metal4 spines at both edges join the tracks of a net. The
 quasi-floating load gates run innermost, with vss beside them (doc/notes/load-gate-coupling.md), and
-the phi1h track runs between two vss tracks (doc/notes/phi1h-coupling.md). In the
+the phi1h track runs between two vss tracks (doc/notes/phi1h-coupling.md). The wiring of each mirrored
+pair of nets is drawn as a mirror image too. Where a pair cannot be, it gets the same neighbours another
+way: the two quad rows hold partner units and lanes, and the nets that cross the axis (foldp and foldn in
+N2, gp and gn above P4) run between supply tracks (doc/notes/input-asymmetry.md). In the
 bias generator the decoupling caps lie over the devices, and every device keeps the schematic's finger
 width (doc/notes/bias-finger-split.md).
 
