@@ -163,13 +163,14 @@ proc connect {row name lanes reach} {
     global dev
     set xs [dict get $dev $name xs]
     set strips [dict get $dev $name strips]
-    set inner [expr {[lindex $xs 0] + [lindex $xs end] > 0.001 ? [lindex $xs 0] - 0.45 : [lindex $xs end] + 0.45}]
-    set outer [expr {[lindex $xs 0] + [lindex $xs end] > 0.001 ? [lindex $xs end] + 0.45 : [lindex $xs 0] - 0.45}]
-    set first [lindex $strips [expr {[lindex $xs 0] + [lindex $xs end] > 0.001 ? "end" : 0}]]
+    set mirrored [expr {[lindex $xs 0] + [lindex $xs end] > 0.001}]
+    set inner [expr {$mirrored ? [lindex $xs 0] - 0.45 : [lindex $xs end] + 0.45}]
+    set outer [expr {$mirrored ? [lindex $xs end] + 0.45 : [lindex $xs 0] - 0.45}]
+    set outer_net [lindex $strips [expr {$mirrored ? "end" : 0}]]
     foreach net [lsort -unique $strips] {
         set k [expr {[dict exists $lanes $net] ? [dict get $lanes $net] : [dict get $lanes [other $net]]}]
         set segment [strap $name $net $k]
-        set x [expr {$net eq $first ? $outer : $inner}]
+        set x [expr {$net eq $outer_net ? $outer : $inner}]
         pin $segment $x $net [rowy $row $net]
     }
     set gate [dict get $dev $name gate]
@@ -367,9 +368,9 @@ set quad_end [expr {(([llength $quad_row] - 1) / 2.0) * $quad_pitch + 0.54}]
 set q1_units [lrange $quad_units 0 [expr {[llength $quad_row] - 1}]]
 set q2_units [lrange $quad_units [llength $quad_row] end]
 
-# quad straps and gate lanes leave at the end of their side; one riser a net joins both rows.
-# Every lane runs to both ends, and q2 takes the mirror net's lane, so the halves see the same
-# length and neighbours although the common-centroid units of a pair are not mirror images.
+# quad straps and gate lanes rise at the end of their side; one riser a net joins both rows.
+# Every lane runs to both ends, and q2 takes the mirror net's lane, so the nets of a pair see the
+# same length and neighbours although their common-centroid units are not mirror images.
 proc join_rows {low high x net} {
     set low [stretch [stretch $low $x] [expr {-$x}]]
     set high [stretch [stretch $high $x] [expr {-$x}]]
