@@ -49,3 +49,14 @@ The rejection bench drives the hold configuration of benches/hold.inc at 1 MHz t
 | ff_cold | both repaired | -84.5 | -83.1 | -134.1 |
 
 The rows cm_to_diff, vdd_rejection and vddio_rejection hold these figures to -61, -62 and -70 dB at every corner. Each limit lets a disturbance move the held differential output by less than an eighth of the 10-bit quantizer's step (0.8 V over 1024, so 0.098 mV): 100 mV of output common mode, the most that the cm_peak row allows, and a ripple as large as each supply's specified range (120 mV on vdd, 300 mV on vddio).
+
+The old asymmetry had also moved the held value against the half-step offset of trim code 16, which the hold benches use. Without it the held error rises at some points, while every row stays met. From `signoff sim signoff/hamsa.toml step --corner CORNER`, ba3f382 against this design:
+
+| Point | Held error, mV | Settling, ns | Output common mode at the end of hold, mV |
+| --- | --- | --- | --- |
+| tt | 0.481, 0.516 | 9.45, 9.44 | 2.66, 2.29 |
+| tt, 85 C | 0.544, 0.606 | 9.57, 9.83 | 8.57, 8.25 |
+| ff_cold | 0.377, 0.462 | 7.26, 7.02 | 3.74, 3.50 |
+| ff, 85 C, vdd 1.08 V, vddio 3.0 V | 0.626, 0.748 | 11.49, 12.87 | 16.59, 16.31 |
+
+At ss_cold and ss_hot this design gives 0.537 and 0.700 mV of held error and 12.2 and 11.2 ns of settling.
