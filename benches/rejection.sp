@@ -26,7 +26,7 @@ let top_cm_share = mag(top_cm/out_cm)
 alter iprobep acmag=0
 alter iproben acmag=0
 
-* core supply; the trim pins that are high come from vdd too
+* core supply, and trim4, the one trim pin high at code 16, since the pins are driven from vdd
 alter vdd acmag=1
 alter vt4 acmag=1
 ac lin 1 1meg 1meg
