@@ -79,18 +79,19 @@ proc strap {name net k} {
     return [list $xa $xb $y]
 }
 
-# gate bar to a metal3 lane k in the gap beyond the gate; reach is the tallest finger of the row
+# gate bar to a metal3 lane k in the gap beyond the gate, at the device's outer end, so mirrored
+# devices have mirrored contacts; reach is the tallest finger of the row
 proc gatelane {name k reach} {
     global dev
     set w [dict get $dev $name w]
     set side [dict get $dev $name side]
-    set x [lindex [dict get $dev $name xs] 0]
+    set xs [dict get $dev $name xs]
+    set x [expr {[lindex $xs 0] + [lindex $xs end] > 0.001 ? [lindex $xs end] : [lindex $xs 0]}]
     rect metal1 [expr {$x - 0.15}] [at $name [expr {$w + 0.14}]] [expr {$x + 0.15}] [at $name [expr {$w + 0.60}]]
     cut via1 $x [at $name [expr {$w + 0.45}]]
     set y [at $name [expr {$reach + 1.0 + 0.6 * $k}]]
     rect metal2 [expr {$x - 0.1}] [at $name [expr {$w + 0.30}]] [expr {$x + 0.1}] [expr {$y + 0.15 * $side}]
     cut via2 $x $y
-    set xs [dict get $dev $name xs]
     set xa [expr {[lindex $xs 0] - 0.6}]
     set xb [expr {[lindex $xs end] + 0.6}]
     rect metal3 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
@@ -155,16 +156,21 @@ proc rowy {row net} {
     error "row $row has no track for $net"
 }
 
-# straps, gate lane and risers of one device; lanes holds the strap lane of each net
+# straps, gate lane and risers of one device; lanes holds the strap lane of each net.
+# The net of the outer strip rises at the outer end, so a device right of the axis is the mirror
+# image of its partner even where the strips read the same both ways.
 proc connect {row name lanes reach} {
     global dev
     set xs [dict get $dev $name xs]
     set strips [dict get $dev $name strips]
-    set first [lindex $strips 0]
+    set mirrored [expr {[lindex $xs 0] + [lindex $xs end] > 0.001}]
+    set inner [expr {$mirrored ? [lindex $xs 0] - 0.45 : [lindex $xs end] + 0.45}]
+    set outer [expr {$mirrored ? [lindex $xs end] + 0.45 : [lindex $xs 0] - 0.45}]
+    set outer_net [lindex $strips [expr {$mirrored ? "end" : 0}]]
     foreach net [lsort -unique $strips] {
         set k [expr {[dict exists $lanes $net] ? [dict get $lanes $net] : [dict get $lanes [other $net]]}]
         set segment [strap $name $net $k]
-        set x [expr {$net eq $first ? [lindex $xs 0] - 0.45 : [lindex $xs end] + 0.45}]
+        set x [expr {$net eq $outer_net ? $outer : $inner}]
         pin $segment $x $net [rowy $row $net]
     }
     set gate [dict get $dev $name gate]
@@ -248,7 +254,7 @@ proc tie {kind x0 y0 x1 y1 net ytrack xs} {
 
 set rowtracks {
     N1 {vss 51.8 o1p 52.4 foldp 53.0 da 53.6 ga 54.2 yp 54.8 outp 55.4 cs 56.0 cr 56.6 cmfb 57.2 vbnc 57.8 vbn 58.4}
-    N2 {phi1h 60.0 cn 61.2 cnk 61.8 da 62.4 ga 63.0 foldn 63.6 foldp 64.2 dp2 64.8 vbl 65.4 gp 66.0 vss 66.6}
+    N2 {phi1h 60.0 cn 61.2 cnk 61.8 da 62.4 ga 63.0 dp2 63.6 vbl 64.2 gp 64.8 foldn 66.0 vss 66.6 foldp 67.2}
     P1 {vdd 70.2 gp 70.8 vbpc 71.4 o1p 72.0 foldp 72.6 dp2 73.2 sp 73.8 cs 74.4 cr 75.0 cn 75.6}
     Q {xp 87.2 vdd 87.8 da 88.4 foldp 89.6 yp 90.2 inp 91.4}
     P4 {vdd 108.3 xp 107.7 yp 107.1 outp 106.5 vbp2 105.9}
@@ -342,7 +348,11 @@ set quad_name {Fp Mfp Fn Mfn a M4a b M4b c M4c d M4d dummy dummy}
 set quad_lanes {xp 0 xn 1 vdd 2 da 3 dc 4 foldp 5 foldn 6 yp 7 yn 8}
 set quad_pitch [expr {0.78 + 0.30 + 0.5}]
 set quad_units {}
-foreach e [list $q1 $q2] side {-1 1} rowname {q1 q2} {
+# q2 holds each unit's partner where q1 holds the unit, so the strips beside xp in one row lie
+# beside xn in the other
+set partner {Fp Fn Fn Fp a c c a b d d b dummy dummy}
+set quad_rows [list $quad_row [lmap unit $quad_row {dict get $partner $unit}]]
+foreach e [list $q1 $q2] side {-1 1} rowname {q1 q2} quad_row $quad_rows {
     set count [llength $quad_row]
     for {set i 0} {$i < $count} {incr i} {
         set unit [lindex $quad_row $i]
@@ -358,10 +368,12 @@ set quad_end [expr {(([llength $quad_row] - 1) / 2.0) * $quad_pitch + 0.54}]
 set q1_units [lrange $quad_units 0 [expr {[llength $quad_row] - 1}]]
 set q2_units [lrange $quad_units [llength $quad_row] end]
 
-# quad straps and gate lanes leave at the end of their side; one riser a net joins both rows
+# quad straps and gate lanes rise at the end of their side; one riser a net joins both rows.
+# Every lane runs to both ends, and q2 takes the mirror net's lane, so the nets of a pair see the
+# same length and neighbours although their common-centroid units are not mirror images.
 proc join_rows {low high x net} {
-    set low [stretch $low $x]
-    set high [stretch $high $x]
+    set low [stretch [stretch $low $x] [expr {-$x}]]
+    set high [stretch [stretch $high $x] [expr {-$x}]]
     cut via3 $x [lindex $low 2]
     riser $x [lindex $high 2] [rowy Q $net]
     rect metal4 [expr {$x - 0.12}] [expr {[lindex $low 2] - 0.15}] [expr {$x + 0.12}] [lindex $high 2]
@@ -369,16 +381,16 @@ proc join_rows {low high x net} {
 }
 foreach side {-1 1} exits {{xp vdd da foldp yp} {xn vdd dc foldn yn}} {
     foreach net $exits slot {0 1 2 3 4} {
-        set k [dict get $quad_lanes $net]
-        join_rows [groupstrap $q1_units $net $k] [groupstrap $q2_units $net $k] \
+        join_rows [groupstrap $q1_units $net [dict get $quad_lanes $net]] \
+            [groupstrap $q2_units $net [dict get $quad_lanes [other $net]]] \
             [expr {$side * ($quad_end + 0.75 + 0.5 * $slot)}] $net
     }
 }
 
 # inp below and above on the left, inn on the right, the dummies' gates to vdd on both sides
-foreach net {inp inn vdd} k {0 1 2} slot {5 5 6} sides {-1 1 {-1 1}} {
+foreach net {inp inn vdd} k1 {0 1 2} k2 {1 0 2} slot {5 5 6} sides {-1 1 {-1 1}} {
     foreach side $sides {
-        join_rows [grouplane $q1_units $net $k 6] [grouplane $q2_units $net $k 6] \
+        join_rows [grouplane $q1_units $net $k1 6] [grouplane $q2_units $net $k2 6] \
             [expr {$side * ($quad_end + 0.75 + 0.5 * $slot)}] $net
     }
 }
@@ -401,6 +413,12 @@ tie p [expr {-$nwidth - 1.0}] 66.8 [expr {$nwidth + 1.0}] 67.3 vss 66.6 $nstack
 # vss on both sides of the phi1h track: its 3 V edges would otherwise kick vbl and the
 # common-mode loop's mirror gates, which moved the output common mode by 8 mV
 foreach y {59.4 60.6} {
+    reach vss $y [expr {-$nwidth}]
+    reach vss $y $nwidth
+}
+
+# the fold nodes span both halves in N2, so each runs between vss tracks to see the same neighbours
+foreach y {65.4 67.8} {
     reach vss $y [expr {-$nwidth}]
     reach vss $y $nwidth
 }
@@ -453,8 +471,13 @@ foreach side {-1 1} cap {Ccp Ccn} res {Rzp Rzn} top {o1p o1n} bottom {mp mn} out
 }
 property MASKHINTS_EXTBLOCK $extblock
 
-# load-gate caps above the devices, plates: top gn/gp, bottom yp/yn
-foreach side {-1 1} cap {Cgn Cgp} top {gn gp} bottom {yp yn} ytop {110.7 109.6} {
+# load-gate caps above the devices, plates: top gn/gp, bottom yp/yn; the two top-plate tracks cross
+# the axis, so each runs between vdd tracks
+foreach y {109.7 111.1} {
+    reach vdd $y [expr {-$pwidth}]
+    reach vdd $y $pwidth
+}
+foreach side {-1 1} cap {Cgn Cgp} top {gn gp} bottom {yp yn} ytop {110.4 109.0} {
     set llx [expr {$side < 0 ? -20.4 : 1.2}]
     box ${llx}um 112.0um ${llx}um 112.0um
     magic::gencell sg13g2::cap_cmim $cap w 18 l 18
@@ -463,8 +486,8 @@ foreach side {-1 1} cap {Cgn Cgp} top {gn gp} bottom {yp yn} ytop {110.7 109.6} 
     reach $bottom 121.3 $tab
     set tab [expr {$side * 10.0}]
     rect metal6 [expr {$tab - 1.0}] [expr {$ytop - 0.8}] [expr {$tab + 1.0}] 113.2
-    rect via5 [expr {$tab - 0.5}] [expr {$ytop - 0.4}] [expr {$tab + 0.5}] [expr {$ytop + 0.4}]
-    rect metal5 [expr {$tab - 0.6}] [expr {$ytop - 0.5}] [expr {$tab + 0.6}] [expr {$ytop + 0.5}]
+    rect via5 [expr {$tab - 0.31}] [expr {$ytop - 0.31}] [expr {$tab + 0.31}] [expr {$ytop + 0.31}]
+    rect metal5 [expr {$tab - 0.31}] [expr {$ytop - 0.31}] [expr {$tab + 0.31}] [expr {$ytop + 0.31}]
     reach $top $ytop $tab
 }
 
@@ -472,7 +495,7 @@ foreach side {-1 1} cap {Cgn Cgp} top {gn gp} bottom {yp yn} ytop {110.7 109.6} 
 set edge [expr {max($nwidth, $pwidth) + 2.5}]
 # the quasi-floating load gates go innermost with vss beside them, away from every swinging net
 set left {gp vss vdd o1p foldp da ga yp xp outp dp2 cs cr cn}
-set right {gn vss vdd o1n foldn dc gc yn xn outn dn2}
+set right {gn vss vdd o1n foldn dc gc yn xn outn dn2 cs cr cn}
 foreach net $left i [lsearch -all $left *] { spine $net [expr {-$edge - 0.5 * $i}] }
 foreach net $right i [lsearch -all $right *] { spine $net [expr {$edge + 0.5 * $i}] }
 paint_tracks
