@@ -254,11 +254,16 @@ set rowtracks {
     P4 {vdd 108.3 xp 107.7 yp 107.1 outp 106.5 vbp2 105.9}
 }
 
+# ct runs only near the axis, where the ga and gc tracks at this height do not reach
+dict set rowtracks N1 ct 54.2
+
 # stage 2, cascodes, FVF sinks and the common-mode sense, gates up
+# the row starts 1.2 um from the axis to clear the substrate tie's riser there
 set n1 51.5
-set n1_end [row N1 $n1 1 5 0.6 {
-    {Mr1 Mr2 sg13_lv_nmos 2 0.13 1 {vss cr} cmfb {vss 0 cr 1}}
-    {Ms1 Ms2 sg13_lv_nmos 2 0.13 1 {vss cs} o1p {vss 0 cs 1}}
+set n1_end [row N1 $n1 1 5 1.2 {
+    {Mt1 Mt2 sg13_lv_nmos 6 1 2 {vss ct vss} vbn {vss 0 ct 1}}
+    {Mr1 Mr2 sg13_lv_nmos 6 0.5 2 {ct cr ct} cmfb {ct 0 cr 1}}
+    {Ms1 Ms2 sg13_lv_nmos 18 0.5 6 {ct cs ct cs ct cs ct} o1p {ct 0 cs 1}}
     {M5 M6 sg13_lv_nmos 16 0.3 4 {foldp o1p foldp o1p foldp} vbnc {foldp 0 o1p 1}}
     {M23a M23c sg13_lv_nmos 20 0.3 4 {ga da ga da ga} vbnc {ga 0 da 1}}
     {Mbp Mbn sg13_lv_nmos 20 1 4 {vss yp vss yp vss} vbn {vss 0 yp 1}}
@@ -318,7 +323,7 @@ set n2_end [expr {$cx + 1.0}]
 set p1 69.9
 device Mpm sg13_lv_pmos 8 0.5 2 0 $p1 1 {vdd cn vdd} cs
 device Mpd sg13_lv_pmos 8 0.5 2 -3.26 $p1 1 {vdd cs vdd} cs
-device Mpr sg13_lv_pmos 8 0.5 2 3.26 $p1 1 {vdd cr vdd} cr
+device Mpr sg13_lv_pmos 2.66 0.5 1 3.26 $p1 1 {vdd cr} cr
 foreach name {Mpm Mpd Mpr} { connect P1 $name {vdd 0 cn 1 cs 1 cr 1} 7.2 }
 set p1_end [row P1 $p1 1 7.2 5.49 {
     {Mqp Mqn sg13_lv_pmos 8 0.5 2 {vdd foldp vdd} cr {vdd 0 foldp 1}}
@@ -526,6 +531,9 @@ puts [format "halves centroid offset = %.3f um over %d pairs" $worst [llength $p
 offset quad {Mfp Mfn M4a M4b M4c M4d}
 offset mirror_p {M24a M24b}
 offset mirror_n {M24c M24d}
+set sense [centroid {Ms[12]}]
+set reference [centroid {Mr[12]}]
+puts [format "cm_sense centroid offset = %.3f um" [expr {hypot([lindex $sense 0] - [lindex $reference 0], [lindex $sense 1] - [lindex $reference 1])}]]
 
 select top cell
 set bbox [box values]

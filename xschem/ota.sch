@@ -149,16 +149,16 @@ C {lab_pin.sym} 3480 -300 0 0 {name=l98 lab=phi1h}
 C {lab_pin.sym} 3520 -270 0 0 {name=l99 lab=vbl}
 C {lab_pin.sym} 3520 -300 0 0 {name=l100 lab=vss}
 T {first-stage common-mode loop: o1 common mode follows cmfb} 0 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Ms1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=Ms1 l=0.5u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l101 lab=cs}
 C {lab_pin.sym} -20 1000 0 0 {name=l102 lab=o1p}
-C {lab_pin.sym} 20 1030 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 20 1030 0 0 {name=l103 lab=ct}
 C {lab_pin.sym} 20 1000 0 0 {name=l104 lab=vss}
-T {1/22 of M11, matched to Mr1 and Mr2} 40 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=Ms2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {9 um2 in weak inversion: 1.3 mV of vt mismatch and 20 mS/mA; three times Mr1 in the same 3u fingers, one matched group with Mr1 and Mr2} 40 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=Ms2 l=0.5u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 970 0 0 {name=l105 lab=cs}
 C {lab_pin.sym} 380 1000 0 0 {name=l106 lab=o1n}
-C {lab_pin.sym} 420 1030 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 420 1030 0 0 {name=l107 lab=ct}
 C {lab_pin.sym} 420 1000 0 0 {name=l108 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=Mpd l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l109 lab=vdd}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 1220 970 0 0 {name=l121 lab=foldp}
 C {lab_pin.sym} 1180 1000 0 0 {name=l122 lab=cnk}
 C {lab_pin.sym} 1220 1030 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1220 1000 0 0 {name=l124 lab=vss}
-T {each sink and source carries twice one sense device's current; l 0.5u keeps it saturated at 0.2 V} 1240 940 0 0 0.15 0.15 {}
+T {each sink carries the sense pair's 43 uA; l 0.5u keeps it saturated at 0.2 V} 1240 940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Mkn l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 970 0 0 {name=l125 lab=foldn}
 C {lab_pin.sym} 1580 1000 0 0 {name=l126 lab=cnk}
@@ -240,18 +240,19 @@ C {ipin.sym} -400 -320 0 0 {name=p13 lab=vbpc}
 C {ipin.sym} -400 -280 0 0 {name=p14 lab=vbl}
 C {iopin.sym} -400 -240 0 0 {name=p15 lab=gp}
 C {iopin.sym} -400 -200 0 0 {name=p16 lab=gn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=Mr1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=Mr1 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l191 lab=cr}
 C {lab_pin.sym} -20 1300 0 0 {name=l192 lab=cmfb}
-C {lab_pin.sym} 20 1330 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 20 1330 0 0 {name=l193 lab=ct}
 C {lab_pin.sym} 20 1300 0 0 {name=l194 lab=vss}
-T {reference pair, same as the sense pair} 40 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=Mr2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {a third of the sense pair on the same tail: with Mpr at a third of Mq the sinks and sources balance at o1 = cmfb, and the loop through cn stays 10 dB below unity} 40 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=Mr2 l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1270 0 0 {name=l195 lab=cr}
 C {lab_pin.sym} 380 1300 0 0 {name=l196 lab=cmfb}
-C {lab_pin.sym} 420 1330 0 0 {name=l197 lab=vss}
+C {lab_pin.sym} 420 1330 0 0 {name=l197 lab=ct}
 C {lab_pin.sym} 420 1300 0 0 {name=l198 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=Mpr l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=Mpr l=0.5u w=2.66u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {a third of Mq, so each source carries three times the reference pair's 12 uA} 840 640 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 670 0 0 {name=l199 lab=vdd}
 C {lab_pin.sym} 780 700 0 0 {name=l200 lab=cr}
 C {lab_pin.sym} 820 730 0 0 {name=l201 lab=cr}
@@ -327,3 +328,14 @@ C {lab_pin.sym} 5820 70 0 0 {name=l450 lab=vdd}
 C {lab_pin.sym} 5820 100 0 0 {name=l451 lab=vdd}
 T {1:1 into o1, so the first stage pulls its output up as hard as the recycling mirror pulls it down} 5040 340 0 0 0.15 0.15 {}
 T {5 uA bleeder from the vbpc copy: the mirror passes only currents above it, so the clamp's hot leakage stays out of o1} 4640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=Mt1 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l500 lab=ct}
+C {lab_pin.sym} -20 1600 0 0 {name=l501 lab=vbn}
+C {lab_pin.sym} 20 1630 0 0 {name=l502 lab=vss}
+C {lab_pin.sym} 20 1600 0 0 {name=l503 lab=vss}
+T {shared tail, 3 bias units each: the quad only splits 55 uA, so no threshold sets the mirror currents} 40 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=Mt2 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l504 lab=ct}
+C {lab_pin.sym} 380 1600 0 0 {name=l505 lab=vbn}
+C {lab_pin.sym} 420 1630 0 0 {name=l506 lab=vss}
+C {lab_pin.sym} 420 1600 0 0 {name=l507 lab=vss}
