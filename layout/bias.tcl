@@ -178,7 +178,7 @@ proc draw {} {
         set x [expr {$x + 2.76}]
     }
     mos mb6 sg13_lv_nmos [expr {$x + 1.38}] [expr {$ytop - 0.315}] 0.63 1 2 0
-    mos mn2 sg13_lv_nmos 29.71 [expr {3.3 + 0.69}] 1.375 0.13 4
+    mos mn2 sg13_lv_nmos 29.71 [expr {3.3 + 1.2}] 2.4 0.13 4
     mos mn3 sg13_lv_nmos 33.05 [expr {3.3 + 0.55}] 1.1 0.13 4
 
     # the tap row stops 0.6 um short of Mb4 on both sides because Mb4 reaches below it
@@ -218,16 +218,16 @@ proc draw {} {
     mos ml sg13_lv_pmos 3.82 [expr {$ypmos + 2.0}] 4 0.8 1
     mos mpc sg13_lv_pmos 7.86 [expr {$ypmos + 0.5}] 1 1 1
     mos mr sg13_lv_pmos 11.80 [expr {$ypmos + 4.0}] 8 0.4 1
-    mos mc sg13_lv_pmos 15.97 [expr {$ypmos + 0.75}] 1.5 0.3 5
-    mos mp sg13_lv_pmos 22.42 [expr {$ypmos + 1.0}] 2 1 5
-    rect nwell 2.7 7.7 26.4 [expr {$ytie + 0.55}]
-    tap n 3.0 26.1 $ytie
+    mos mc sg13_lv_pmos 17.33 [expr {$ypmos + 0.75}] 1.5 0.3 9
+    mos mp sg13_lv_pmos 25.14 [expr {$ypmos + 1.0}] 2 1 5
+    rect nwell 2.7 7.7 29.15 [expr {$ytie + 0.55}]
+    tap n 3.0 28.85 $ytie
     rect metal1 0 [expr {$ytie - 0.25}] 29.8 [expr {$ytie + 0.25}]
 
-    foreach {name nf} {ml 1 mpc 1 mr 1 mc 5 mp 5} {
+    foreach {name nf} {ml 1 mpc 1 mr 1 mc 9 mp 5} {
         fullstrap $name bottom $nf
     }
-    foreach {name k} {ml 0 mpc 1 mc 1 mc 3 mc 5 mp 1 mp 3 mp 5} {
+    foreach {name k} {ml 0 mpc 1 mc 1 mc 3 mc 5 mc 7 mc 9 mp 1 mp 3 mp 5} {
         drop $name $k $ytie 1
     }
     foreach {name k} {ml 1 mpc 0 mr 1 mc 0 mp 0} {
@@ -239,12 +239,12 @@ proc draw {} {
     vwire metal2 [strip mb3 0] [lindex [dict get $::mos mb3] 2] [lindex [dict get $::mos mpc] 2]
 
     # pmos drains to metal3 under the row
-    foreach {name k} {mr 1 mc 0 mc 2 mc 4 mp 0 mp 2 mp 4} {
+    foreach {name k} {mr 1 mc 0 mc 2 mc 4 mc 6 mc 8 mp 0 mp 2 mp 4} {
         drop $name $k $ydrain 2
     }
     hwire metal3 $ydrain [expr {[strip mr 1] - 0.3}] [expr {[strip mr 1] + 0.3}]
     hwire metal3 $ydrain [expr {[strip mc 0] - 0.3}] [expr {[strip mc 0] + 0.3}]
-    hwire metal3 $ydrain [expr {[strip mc 2] - 0.3}] [expr {[strip mc 4] + 0.3}]
+    hwire metal3 $ydrain [expr {[strip mc 2] - 0.3}] [expr {[strip mc 8] + 0.3}]
     hwire metal3 $ydrain [expr {[strip mp 0] - 0.3}] [expr {[strip mp 0] + 0.3}]
     hwire metal3 $ydrain [expr {[strip mp 2] - 0.3}] 36.61
 

@@ -121,18 +121,18 @@ C {opin.sym} -400 -560 0 0 {name=p7 lab=vbcm}
 C {opin.sym} -400 -520 0 0 {name=p8 lab=vcmi}
 C {iopin.sym} -400 -480 0 0 {name=p9 lab=iref}
 T {cmfb reference vbcm: stage-2 nmos gate at the stage-2 current density} 3200 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -300 0 0 {name=Mc2 l=0.3u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -300 0 0 {name=Mc2 l=0.3u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -330 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 3180 -300 0 0 {name=l76 lab=vbp2}
 C {lab_pin.sym} 3220 -270 0 0 {name=l77 lab=vbcm}
 C {lab_pin.sym} 3220 -300 0 0 {name=l78 lab=vdd}
-T {four copies of Mc} 3240 -360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=Mn2 l=0.13u w=5.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {eight copies of Mc, in one row with it} 3240 -360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=Mn2 l=0.13u w=9.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 0 {name=l79 lab=vbcm}
 C {lab_pin.sym} 3180 0 0 0 {name=l80 lab=vbcm}
 C {lab_pin.sym} 3220 30 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 3220 0 0 0 {name=l82 lab=vss}
-T {1/15 of M11 by current in four fingers; 5.5u centres the output common mode over the corners} 3240 -60 0 0 0.15 0.15 {}
+T {2/15 of M11 by current at the density that centres the output common mode over the corners; 1.4 um2 against vt mismatch} 3240 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=Cdm model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -30 0 0 {name=l83 lab=vbcm}
 C {lab_pin.sym} 3600 30 0 0 {name=l84 lab=vss}
