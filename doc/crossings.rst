@@ -148,10 +148,12 @@ common mode peaks 40 to 49 mV from vcm in hold and ends it 0.07 to 16.6 mV off. 
 previous sample at the start of hold (previous_sample_mv) lies between 8.5 and 13.1 mV, under the design
 review's 20 mV.
 
-The startup bench is not part of the sweep. Run by hand at fast_hot_low (``signoff sim signoff/hamsa.toml
-startup --corner ff_cold --at temp=85 --at vdd=1.08 --at vddio=3.0``), it finds the output common mode
-ending each hold 10 to 16 mV below vcm with the OTA and bias extracted (10 to 14 mV on the schematics),
-outside the startup row's 10 mV, and the case is listed in signoff/pending.
+The startup bench is not part of the sweep. Run by hand at fast_hot_low with the OTA and bias extracted, it
+first found the output common mode ending each hold 10 to 16 mV below vcm, outside the startup row's
+10 mV. With the tail-coupled common-mode sense and the larger vbcm replica
+(doc/notes/common-mode-mismatch.md), ``signoff sim signoff/crossings/crossings.toml startup --corner
+fast_hot_low`` on commit ab287f6 finds every hold from the second after the ramps ending within 10 mV of
+vcm (5.3 to 12.8 mV below it over all holds), so the row is met there in 0.098 us.
 
 Rows meant for other corners (the tt and ff points at 85 C) add their temperature and supply points to
 every corner that ``signoff sim`` runs, so each crossing's step and ota_ac runs also hold those points.

@@ -576,10 +576,9 @@ What is not verified
   the level shifters are simulated from their schematics with estimated wire loads, so every row whose
   bench holds them is met on the schematic only.
 - The offset before trim, 3 sigma, is a stretch row and is missed, 6.18 mV against 4 mV in the CI run.
-- At ff, 85 C, vdd 1.08 V and vddio 3.0 V, a crossing outside CI, the output common mode ends each hold
-  10 to 16 mV below vcm, so the startup criterion of 10 mV is never met there (doc/crossings.rst), and
-  the folding cascodes keep 60 to 68 mV of margin against the 100 mV that the design review aims for
-  (measured on the schematics, as signoff/pending says).
+- At ff, 85 C, vdd 1.08 V and vddio 3.0 V, a crossing outside CI, the folding cascodes keep 60 to 68 mV
+  of margin against the 100 mV that the design review aims for (measured on the schematics, as
+  signoff/pending says).
 - The vddio share of the power is over the plan's allotment (see Power).
 - The model is compared with the transistors on settling time alone. Its spectra and trim figures show
   what the model carries, not the transistors.

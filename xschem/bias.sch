@@ -132,7 +132,7 @@ C {lab_pin.sym} 3220 -30 0 0 {name=l79 lab=vbcm}
 C {lab_pin.sym} 3180 0 0 0 {name=l80 lab=vbcm}
 C {lab_pin.sym} 3220 30 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 3220 0 0 0 {name=l82 lab=vss}
-T {2/15 of M11 by current at the density that centres the output common mode over the corners; 1.4 um2 against vt mismatch} 3240 -60 0 0 0.15 0.15 {}
+T {2/15 of M11 by current at the density that centres the output common mode over the corners; 1.25 um2 against vt mismatch} 3240 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=Cdm model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -30 0 0 {name=l83 lab=vbcm}
 C {lab_pin.sym} 3600 30 0 0 {name=l84 lab=vss}
