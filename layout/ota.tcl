@@ -335,7 +335,7 @@ set p1_end [row P1 $p1 1 7.2 5.49 {
     {Mqp Mqn sg13_lv_pmos 8 0.5 2 {vdd foldp vdd} cr {vdd 0 foldp 1}}
     {Mldp Mldn sg13_lv_pmos 6 0.13 1 {vdd dp2} dp2 {vdd 0 dp2 1}}
     {Mlup Mlun sg13_lv_pmos 6 0.13 1 {vdd o1p} dp2 {vdd 0 o1p 1}}
-    {Mbkp Mbkn sg13_lv_pmos 0.5 1 1 {vdd dp2} vbpc {vdd -1 dp2 -2}}
+    {Mbkp Mbkn sg13_lv_pmos 2 0.5 1 {vdd dp2} foldp {vdd -1 dp2 -2}}
     {M7 M8 sg13_lv_pmos 30 0.3 6 {sp o1p sp o1p sp o1p sp} vbpc {sp 0 o1p 1}}
     {M9 M10 sg13_lv_pmos 21.5 0.8 3 {vdd sp vdd sp} gp {vdd 0 sp 1}}
 }]

@@ -301,9 +301,9 @@ C {lab_pin.sym} 5020 430 0 0 {name=l428 lab=o1p}
 C {lab_pin.sym} 4980 400 0 0 {name=l429 lab=dp2}
 C {lab_pin.sym} 5020 370 0 0 {name=l430 lab=vdd}
 C {lab_pin.sym} 5020 400 0 0 {name=l431 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 100 0 0 {name=Mbkp l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 100 0 0 {name=Mbkp l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4620 130 0 0 {name=l432 lab=dp2}
-C {lab_pin.sym} 4580 100 0 0 {name=l433 lab=vbpc}
+C {lab_pin.sym} 4580 100 0 0 {name=l433 lab=foldp}
 C {lab_pin.sym} 4620 70 0 0 {name=l434 lab=vdd}
 C {lab_pin.sym} 4620 100 0 0 {name=l435 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 700 0 0 {name=Mlmn l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -321,13 +321,13 @@ C {lab_pin.sym} 6220 430 0 0 {name=l444 lab=o1n}
 C {lab_pin.sym} 6180 400 0 0 {name=l445 lab=dn2}
 C {lab_pin.sym} 6220 370 0 0 {name=l446 lab=vdd}
 C {lab_pin.sym} 6220 400 0 0 {name=l447 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5800 100 0 0 {name=Mbkn l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 100 0 0 {name=Mbkn l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5820 130 0 0 {name=l448 lab=dn2}
-C {lab_pin.sym} 5780 100 0 0 {name=l449 lab=vbpc}
+C {lab_pin.sym} 5780 100 0 0 {name=l449 lab=foldn}
 C {lab_pin.sym} 5820 70 0 0 {name=l450 lab=vdd}
 C {lab_pin.sym} 5820 100 0 0 {name=l451 lab=vdd}
 T {1:1 into o1, so the first stage pulls its output up as hard as the recycling mirror pulls it down} 5040 340 0 0 0.15 0.15 {}
-T {5 uA bleeder from the vbpc copy: the mirror passes only currents above it, so the clamp's hot leakage stays out of o1} 4640 40 0 0 0.15 0.15 {}
+T {reset gated by its own folding node: hard on at rest, so the clamp's hot leakage stays out of o1, and weak while the node sits at the clamp, so the clamp current is recycled until slewing ends} 4640 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=Mt1 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l500 lab=ct}
 C {lab_pin.sym} -20 1600 0 0 {name=l501 lab=vbn}
