@@ -140,7 +140,7 @@ test block-2.1 {worst step at the mid-scale carry} -body {
         dnl_max_lsb 0.192308 1e-4
         midscale_step_ua 3.0 1e-4
         midscale_dnl_lsb 0.192308 1e-4
-        v_iref 0.95 1e-4
+        v_iref 1.06 1e-4
         c_foldp_ff 31 0.05
         c_foldn_ff 47 0.05
     }]
@@ -154,7 +154,7 @@ test block-2.2 {worst step at the 7 to 8 carry and negative} -body {
         dnl_max_lsb 0.384106 1e-4
         midscale_step_ua 2.5 1e-4
         midscale_dnl_lsb 0.026490 1e-4
-        v_iref 1.0 1e-4
+        v_iref 1.088 1e-4
         c_foldp_ff 62 0.05
         c_foldn_ff 28 0.05
     }]

@@ -14,33 +14,29 @@ C {ipin.sym} 980 700 0 0 {name=p7 lab=trim4}
 C {iopin.sym} -20 -300 0 0 {name=p8 lab=iref}
 C {iopin.sym} 220 30 0 0 {name=p9 lab=foldp}
 C {iopin.sym} 220 230 0 0 {name=p10 lab=foldn}
-T {reference and unit sources} -100 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MD[3:0] l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -270 0 0 {name=l1 lab=iref}
-C {lab_pin.sym} 20 -300 0 0 {name=l2 lab=vdd}
-T {diode of four units, so Iu = Iref/4, about 0.78 uA from the 3.1 uA sink in bias} -260 -240 0 0 0.2 0.2 {}
+T {unit sources} -100 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MU0 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 -300 0 0 {name=l3 lab=iref}
+C {lab_pin.sym} 180 -300 0 0 {name=l3 lab=u}
 C {lab_pin.sym} 220 -330 0 0 {name=l4 lab=vdd}
 C {lab_pin.sym} 220 -300 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 220 -270 0 0 {name=l6 lab=s0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MU1[1:0] l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 -300 0 0 {name=l7 lab=iref}
+C {lab_pin.sym} 380 -300 0 0 {name=l7 lab=u}
 C {lab_pin.sym} 420 -330 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} 420 -300 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 420 -270 0 0 {name=l10 lab=s1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MU2[3:0] l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -300 0 0 {name=l11 lab=iref}
+C {lab_pin.sym} 580 -300 0 0 {name=l11 lab=u}
 C {lab_pin.sym} 620 -330 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 620 -300 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 620 -270 0 0 {name=l14 lab=s2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MU3[7:0] l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -300 0 0 {name=l15 lab=iref}
+C {lab_pin.sym} 780 -300 0 0 {name=l15 lab=u}
 C {lab_pin.sym} 820 -330 0 0 {name=l16 lab=vdd}
 C {lab_pin.sym} 820 -300 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 820 -270 0 0 {name=l18 lab=s3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MU4[15:0] l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -300 0 0 {name=l19 lab=iref}
+C {lab_pin.sym} 980 -300 0 0 {name=l19 lab=u}
 C {lab_pin.sym} 1020 -330 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 1020 -300 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1020 -270 0 0 {name=l22 lab=s4}
@@ -143,6 +139,79 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 700 0 0 {name=MIN4 l=0.13u w=0.3u ng=1 m=1 m
 C {lab_pin.sym} 1020 670 0 0 {name=l92 lab=trim4_b}
 C {lab_pin.sym} 1020 700 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 1020 730 0 0 {name=l94 lab=vss}
+T {unit reference: the step follows the input stage gm} -1700 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} -1700 -700 0 0 {name=Rt w=0.5e-6 l=23e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1700 -730 0 0 {name=lr1 lab=vdd}
+C {lab_pin.sym} -1700 -670 0 0 {name=lr2 lab=st}
+T {0.2 V of tail headroom; rhigh like Rtail, so the tail is a fixed multiple of iref} -1680 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1700 -450 0 0 {name=MG l=0.4u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1720 -450 0 0 {name=lr3 lab=ga}
+C {lab_pin.sym} -1680 -480 0 0 {name=lr4 lab=st}
+C {lab_pin.sym} -1680 -450 0 0 {name=lr5 lab=vdd}
+C {lab_pin.sym} -1680 -420 0 0 {name=lr6 lab=ga}
+T {input-device density at iref: ga sits one input vsg below st} -1660 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -1700 -200 0 0 {name=Rdh w=1e-6 l=9.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1700 -230 0 0 {name=lr7 lab=ga}
+C {lab_pin.sym} -1700 -170 0 0 {name=lr8 lab=dm}
+C {sg13g2_pr/rppd.sym} -1700 50 0 0 {name=Rdp w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1700 20 0 0 {name=lr9 lab=dm}
+C {lab_pin.sym} -1700 80 0 0 {name=lr10 lab=iref}
+T {dv = ga - iref, 60 mV; the rhigh two thirds cancel the rise of iref and of the} -1680 -260 0 0 0.2 0.2 {}
+T {tail with temperature, so the step holds 0.5 mV from 0 to 85 C} -1680 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -1100 -700 0 0 {name=Rtail w=1e-6 l=7.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1100 -730 0 0 {name=lr11 lab=vdd}
+C {lab_pin.sym} -1100 -670 0 0 {name=lr12 lab=rs}
+T {20 uA tail; wide against rhigh mismatch} -1080 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -450 0 0 {name=MRA l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1120 -450 0 0 {name=lr13 lab=iref}
+C {lab_pin.sym} -1080 -480 0 0 {name=lr14 lab=rs}
+C {lab_pin.sym} -1080 -450 0 0 {name=lr15 lab=vdd}
+C {lab_pin.sym} -1080 -420 0 0 {name=lr16 lab=na}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -450 0 0 {name=MRB l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -820 -450 0 0 {name=lr17 lab=ga}
+C {lab_pin.sym} -780 -480 0 0 {name=lr18 lab=rs}
+C {lab_pin.sym} -780 -450 0 0 {name=lr19 lab=vdd}
+C {lab_pin.sym} -780 -420 0 0 {name=lr20 lab=nb}
+T {replica of the input quad: l 0.4u, 2.5 uA/um and body at vdd, so its gm follows} -1060 -530 0 0 0.2 0.2 {}
+T {the input stage's over temperature and process} -1060 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -150 0 0 {name=MN1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1120 -150 0 0 {name=lr21 lab=na}
+C {lab_pin.sym} -1080 -180 0 0 {name=lr22 lab=na}
+C {lab_pin.sym} -1080 -150 0 0 {name=lr23 lab=vss}
+C {lab_pin.sym} -1080 -120 0 0 {name=lr24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -150 0 0 {name=MN2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -820 -150 0 0 {name=lr25 lab=na}
+C {lab_pin.sym} -780 -180 0 0 {name=lr26 lab=u}
+C {lab_pin.sym} -780 -150 0 0 {name=lr27 lab=vss}
+C {lab_pin.sym} -780 -120 0 0 {name=lr28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -150 0 0 {name=MN3 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -520 -150 0 0 {name=lr29 lab=nb}
+C {lab_pin.sym} -480 -180 0 0 {name=lr30 lab=nb}
+C {lab_pin.sym} -480 -150 0 0 {name=lr31 lab=vss}
+C {lab_pin.sym} -480 -120 0 0 {name=lr32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -150 0 0 {name=MN4 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 -150 0 0 {name=lr33 lab=nb}
+C {lab_pin.sym} -180 -180 0 0 {name=lr34 lab=p}
+C {lab_pin.sym} -180 -150 0 0 {name=lr35 lab=vss}
+C {lab_pin.sym} -180 -120 0 0 {name=lr36 lab=vss}
+T {16 um2 each against vt mismatch; l 4u, so the drain levels do not matter} -1060 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 100 0 0 {name=MP1 l=4u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -520 100 0 0 {name=lr37 lab=p}
+C {lab_pin.sym} -480 70 0 0 {name=lr38 lab=vdd}
+C {lab_pin.sym} -480 100 0 0 {name=lr39 lab=vdd}
+C {lab_pin.sym} -480 130 0 0 {name=lr40 lab=p}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 100 0 0 {name=MP2 l=4u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 100 0 0 {name=lr41 lab=p}
+C {lab_pin.sym} -180 70 0 0 {name=lr42 lab=vdd}
+C {lab_pin.sym} -180 100 0 0 {name=lr43 lab=vdd}
+C {lab_pin.sym} -180 130 0 0 {name=lr44 lab=u}
+T {unit density, so p sits at the level of u} -460 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 100 0 0 {name=MDU[7:0] l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -820 100 0 0 {name=lr45 lab=u}
+C {lab_pin.sym} -780 70 0 0 {name=lr46 lab=vdd}
+C {lab_pin.sym} -780 100 0 0 {name=lr47 lab=vdd}
+C {lab_pin.sym} -780 130 0 0 {name=lr48 lab=u}
+T {eight units take ia - ib, so Iu = (ia - ib)/8, 0.68 uA at 27 C} -760 180 0 0 0.2 0.2 {}
 T {wire loads} -100 900 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l95 lab=foldp}
@@ -168,4 +237,29 @@ C {lab_pin.sym} 1200 1030 0 0 {name=l108 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1400 1000 0 0 {name=C8 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 1400 970 0 0 {name=l109 lab=s4}
 C {lab_pin.sym} 1400 1030 0 0 {name=l110 lab=vss}
-T {iref runs past all 35 units} 380 1060 0 0 0.2 0.2 {}
+T {iref comes across from the bias generator} 380 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 1000 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1600 970 0 0 {name=lr49 lab=u}
+C {lab_pin.sym} 1600 1030 0 0 {name=lr50 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 1000 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1800 970 0 0 {name=lr51 lab=rs}
+C {lab_pin.sym} 1800 1030 0 0 {name=lr52 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2000 1000 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2000 970 0 0 {name=lr53 lab=na}
+C {lab_pin.sym} 2000 1030 0 0 {name=lr54 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2200 1000 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2200 970 0 0 {name=lr55 lab=nb}
+C {lab_pin.sym} 2200 1030 0 0 {name=lr56 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 1000 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2400 970 0 0 {name=lr57 lab=p}
+C {lab_pin.sym} 2400 1030 0 0 {name=lr58 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2600 1000 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2600 970 0 0 {name=lr59 lab=st}
+C {lab_pin.sym} 2600 1030 0 0 {name=lr60 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2800 1000 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2800 970 0 0 {name=lr61 lab=ga}
+C {lab_pin.sym} 2800 1030 0 0 {name=lr62 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3000 1000 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3000 970 0 0 {name=lr63 lab=dm}
+C {lab_pin.sym} 3000 1030 0 0 {name=lr64 lab=vss}
+T {u runs past all 43 units} 1580 1060 0 0 0.2 0.2 {}

@@ -10,7 +10,8 @@ trim DAC transfer, steps and fold-node load
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-iref iref 0 5u
+* the bias generator's trim sink at 27 C
+iref iref 0 2.8u
 
 * fold nodes held at their slow-corner level, driven in antiphase for ac
 vfoldp foldp 0 dc 0.2 ac 1

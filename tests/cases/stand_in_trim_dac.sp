@@ -2,7 +2,7 @@
 
 .subckt trim_dac vdd vss trim0 trim1 trim2 trim3 trim4 iref foldp foldn
 
-* 50 kohm from vdd, so the bench's 5 uA puts iref at 0.95 V
+* 50 kohm from vdd, so the bench's 2.8 uA puts iref at 1.06 V
 riref vdd iref 50k
 
 * code bits at half the supply

@@ -2,7 +2,7 @@
 
 .subckt trim_dac vdd vss trim0 trim1 trim2 trim3 trim4 iref foldp foldn
 
-* 40 kohm from vdd, so the bench's 5 uA puts iref at 1.0 V
+* 40 kohm from vdd, so the bench's 2.8 uA puts iref at 1.088 V
 riref vdd iref 40k
 
 bbit0 bit0 vss v = v(trim0, vss) > v(vdd, vss) / 2 ? 1 : 0
