@@ -19,6 +19,10 @@ ERROR_LINE = re.compile(
     r"^\s*(?:Error|ERROR|Fatal|FATAL)\b|error:|no such vector|simulation\(s\) aborted|interrupted due to error|"
     r"failed!|Undefined parameter|Unable to open|no such command|is not a valid|Too (?:few|many) parameters|"
     r"circuit not parsed|(?i:timestep too small|segmentation fault|core dumped)")
+# gmin and source stepping failed, so the run starts from a transient that may leave a latch undecided
+FALLBACK_LINE = re.compile(r"(?i)transient op")
+TEMP_LINE = re.compile(r"(?im)^[ \t]*\.temp\b.*$")
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 class TrimError(Exception):
@@ -59,6 +63,13 @@ def search(offset_mv):
     if low < LAST_CODE and abs(trial(low + 1)) < abs(trial(low)):
         code = low + 1
     return Result(low, code, offsets)
+
+
+def seconds(text):
+    match = re.fullmatch(rf"({NUMBER})([fpnum]?)s?", text.strip().lower())
+    if not match:
+        raise TrimError(f"'{text}' is not a time")
+    return float(match[1]) * UNITS[match[2]]
 
 
 def offset_mv(held, sampled):
@@ -125,13 +136,11 @@ class Session:
         self.log.write(text)
         self.log.flush()
 
-        errors = [line.strip() for line in received if ERROR_LINE.search(line)]
-        if errors:
-            raise TrimError(f"ngspice reported during '{'; '.join(lines) or 'loading'}': " + " | ".join(errors[:3]))
+        check_reply(received, "; ".join(lines) or "loading")
         return text
 
-    def run(self, code):
-        self.command(f"alterparam code={code}", "reset", self.transient)
+    def run(self, code, transient=None):
+        self.command(f"alterparam code={code}", "reset", transient or self.transient)
 
     def find(self, expression, time):
         name = f"trim_value_{self.count + 1}"
@@ -145,14 +154,53 @@ class Session:
         self.command("destroy all")
 
 
+def check_reply(lines, what):
+    fallback = [line.strip() for line in lines if FALLBACK_LINE.search(line)]
+    if fallback:
+        raise TrimError(f"operating point through the transient fallback during '{what}': {fallback[0]}")
+    errors = [line.strip() for line in lines if ERROR_LINE.search(line)]
+    if errors:
+        raise TrimError(f"ngspice reported during '{what}': " + " | ".join(errors[:3]))
+
+
+def read_offset(session, options, later=0.0):
+    held = session.find(options.out, f"{seconds(options.hold_at) + later:.9g}")
+    sampled = session.find(options.input, f"{seconds(options.sample_at) + later:.9g}")
+    return offset_mv(held, sampled)
+
+
 def session_offset(session, options):
     def measure(code):
         session.run(code)
-        held = session.find(options.out, options.hold_at)
-        sampled = session.find(options.input, options.sample_at)
+        offset = read_offset(session, options)
         session.clear()
-        return offset_mv(held, sampled)
+        return offset
     return measure
+
+
+def read_drift(session, options, code):
+    # one period longer, then the same reading a period later
+    session.run(code, options.later)
+    first = read_offset(session, options)
+    second = read_offset(session, options, seconds(options.period))
+    session.clear()
+    return second - first
+
+
+def header_at(text, temperature):
+    if len(TEMP_LINE.findall(text)) != 1:
+        raise TrimError("the header must hold exactly one .temp line")
+    return TEMP_LINE.sub(f".temp {temperature:g}", text)
+
+
+def held_at(temperature, code, header, netlist, body, folder, options):
+    # same seed line, so the same die; only the temperature differs
+    name = f"{temperature:g}".replace("-", "m")
+    copy = folder / f"header_{name}.spice"
+    copy.write_text(header_at(header.read_text(), temperature))
+    deck = write_deck(folder, copy, netlist, body, f"trim_{name}.sp")
+    with Session(deck, folder, options.tran, f"trim_{name}.log") as session:
+        return session_offset(session, options)(code)
 
 
 def required(name, kind):
@@ -165,13 +213,13 @@ def required(name, kind):
     return path.resolve()
 
 
-def write_deck(folder, header, netlist, body):
-    deck = folder / "trim.sp"
+def write_deck(folder, header, netlist, body, name="trim.sp"):
+    deck = folder / name
     deck.write_text(f"* hamsa offset trim search\n.include \"{header}\"\n.include \"{netlist}\"\n.include \"{body}\"\n.end\n")
     return deck
 
 
-def report(result):
+def report(result, extra=()):
     lines = [
         f"offset_before_mv = {result.offsets[MID_CODE]:.6g}",
         f"offset_after_mv = {abs(result.offsets[result.code]):.6g}",
@@ -181,6 +229,7 @@ def report(result):
     if result.high is not None:
         lines.append(f"residual_high_mv = {result.offsets[result.high]:.6g}")
     lines.append(f"trials = {len(result.offsets)}")
+    lines += [f"{name} = {value:.6g}" for name, value in extra]
     return "\n".join(lines)
 
 
@@ -199,6 +248,10 @@ def arguments(argv):
     parser.add_argument("--out", default="v(voutp)-v(voutn)")
     parser.add_argument("--in", dest="input", default="v(inp)-v(inn)")
     parser.add_argument("--tran", help="transient command in place of the body's own .tran (run)")
+    parser.add_argument("--later", default="tran 20p 150n", help="transient command for the reading a period later")
+    parser.add_argument("--period", default="50n", type=spice_time)
+    parser.add_argument("--cold", default=0.0, type=float)
+    parser.add_argument("--hot", default=85.0, type=float)
     return parser.parse_args(argv)
 
 
@@ -218,11 +271,22 @@ def main(argv=None):
         deck = write_deck(folder, header, netlist, body)
         with Session(deck, folder, options.tran) as session:
             result = search(session_offset(session, options))
+            drift = read_drift(session, options, result.code)
+
+        # the code found at the header's temperature, held cold and hot
+        extra = [("read_drift_mv", drift)]
+        for name, temperature in (("offset_cold_mv", options.cold), ("offset_hot_mv", options.hot)):
+            value = held_at(temperature, result.code, header, netlist, body, folder, options)
+            if not math.isfinite(value):
+                raise TrimError(f"{name} is {value}")
+            extra.append((name, value))
+        if not math.isfinite(drift):
+            raise TrimError(f"read_drift_mv is {drift}")
     except (TrimError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    print(report(result))
+    print(report(result, extra))
     return 0
 
 

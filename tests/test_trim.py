@@ -131,6 +131,37 @@ def test_error_lines_recognised():
         assert not trim.ERROR_LINE.search(text), text
 
 
+def test_fallback_lines_refused():
+    for text in ("Note: Transient op started", "Transient op finished successfully",
+                 "Error: Transient op failed, timestep too small"):
+        with pytest.raises(trim.TrimError, match="transient fallback"):
+            trim.check_reply(["Doing analysis at TEMP = 27.000000\n", text + "\n"], "run")
+    trim.check_reply(["Note: Starting dynamic gmin stepping\n", "Initial Transient Solution\n"], "run")
+
+
+def test_header_copy_changes_only_the_temperature():
+    header = ".lib models.lib mos_tt_mismatch\n.option seed=7\n.temp 27\n.param vdd=1.2\n"
+    assert trim.header_at(header, 85) == header.replace(".temp 27", ".temp 85")
+    assert trim.header_at(header, 0) == header.replace(".temp 27", ".temp 0")
+    assert trim.header_at(header, -40) == header.replace(".temp 27", ".temp -40")
+
+
+def test_header_without_one_temperature_fails():
+    for header in (".option seed=7\n.param vdd=1.2\n", ".temp 27\n.option seed=7\n.temp 85\n", ""):
+        with pytest.raises(trim.TrimError, match="one .temp line"):
+            trim.header_at(header, 85)
+
+
+def test_times_in_seconds():
+    assert trim.seconds("97.9n") == pytest.approx(97.9e-9)
+    assert trim.seconds("50n") == pytest.approx(50e-9)
+    assert trim.seconds("20p") == pytest.approx(20e-12)
+    assert trim.seconds("1e-7") == pytest.approx(1e-7)
+    for text in ("97.9x", "n", "fifty"):
+        with pytest.raises(trim.TrimError):
+            trim.seconds(text)
+
+
 # failures through main
 
 class FailingSession:
@@ -167,13 +198,40 @@ def test_probe_search(kit):
     done, figures = run_trim(kit)
     assert done.returncode == 0, done.stderr
     assert figures == pytest.approx({"offset_before_mv": -1.1, "offset_after_mv": 0.1, "trim_code": 18,
-                                     "residual_low_mv": -0.1, "residual_high_mv": 0.4, "trials": 5}, abs=1e-4)
+                                     "residual_low_mv": -0.1, "residual_high_mv": 0.4, "trials": 5,
+                                     "read_drift_mv": 4.0, "offset_cold_mv": -0.37, "offset_hot_mv": 0.48},
+                                    abs=1e-4)
 
 
 def test_probe_search_with_swapped_times_differs(kit):
     done, figures = run_trim(kit, "--hold-at", "72n", "--sample-at", "97n")
     assert done.returncode == 0, done.stderr
     assert figures["trim_code"] == 0
+
+
+def test_probe_cold_and_hot_follow_the_options(kit):
+    done, figures = run_trim(kit, "--cold", "85", "--hot", "0")
+    assert done.returncode == 0, done.stderr
+    assert figures["offset_cold_mv"] == pytest.approx(0.48, abs=1e-4)
+    assert figures["offset_hot_mv"] == pytest.approx(-0.37, abs=1e-4)
+    assert figures["trim_code"] == 18
+
+
+def test_probe_reading_one_period_later(kit):
+    done, figures = run_trim(kit, "--period", "25n")
+    assert done.returncode == 0, done.stderr
+    assert figures["read_drift_mv"] == pytest.approx(4.0, abs=1e-4)
+    done, figures = run_trim(kit, "--later", "tran 0.5n 120n")
+    assert done.returncode != 0 and not figures
+
+
+def test_header_without_temperature_exits_nonzero(kit, tmp_path):
+    header = tmp_path / "garbled.sp"
+    header.write_text(Path(kit["SIGNOFF_HEADER"]).read_text().replace(".temp 27", "* temp line lost"))
+    kit["SIGNOFF_HEADER"] = str(header)
+    done, figures = run_trim(kit)
+    assert done.returncode != 0 and not figures
+    assert ".temp" in done.stderr
 
 
 def test_tran_option_replaces_run(kit):
