@@ -493,9 +493,12 @@ untrimmed spread, and long coherent spectra. ``make model-runs`` writes them int
 Offset trim
 -----------
 
-The trim DAC adds a differential current at the folding nodes in 32 steps. At tt one code moves the held
-output by 0.513 mV (0.417 mV at ss_cold, 0.554 mV at ff_cold, from the model bench in the CI run), so codes 0 to 31 span about
--8 to +8 mV around the offset at code 16.
+The trim DAC adds a differential current at the folding nodes in 32 steps. Its unit current is made by
+a replica of the input devices at their current density, driven by a fixed gate difference, so the step
+follows the input stage's gm. On the nominal die at tt one code moves the held output by 0.500 mV at
+0 C, 0.501 mV at 27 C and 0.499 mV at 85 C (probe decks on the trim bench, commit 94dd584), so codes 0
+to 31 span about -7.75 to +7.75 mV around the offset at code 16, and a code found at one temperature
+keeps its correction at another. doc/notes/trim-temperature.md gives the design.
 
 The production routine is scripts/trim.py. It holds the differential input at zero, sets a code on the
 trim pins, lets the macro run two periods, and reads the held output less the sampled input, which is
@@ -509,8 +512,12 @@ the trials. An offset beyond the range ends at code
 
 On a tester, vinp and vinn are tied to vcm, the phases run at 20 MS/s and each trial's offset is the
 average of the held output over many periods, because the sampled noise is about 0.24 mV rms. The code
-is then written to the trim pins and kept there. In simulation (the ``trim`` bench) one mismatch sample
-takes about 95 s of CPU time, nearly all of it in the transients (doc/cpu_time.rst, commit 8f6e30a).
+is then written to the trim pins and kept there. In simulation (the ``trim`` bench) the routine then
+reruns the found code one period longer and prints the change of the reading (read_drift_mv), and runs
+the same die, through a copy of signoff's header that differs only in its ``.temp`` line, at 0 C and
+85 C with that code (offset_cold_mv, offset_hot_mv). A reply from ngspice that shows its transient
+operating point fails the run. One mismatch sample takes about 195 s of CPU time (20 samples at tt,
+commit db85892).
 
 Power
 -----

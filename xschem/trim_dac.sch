@@ -156,7 +156,7 @@ C {lab_pin.sym} -1700 -170 0 0 {name=lr8 lab=dm}
 C {sg13g2_pr/rppd.sym} -1700 50 0 0 {name=Rdp w=0.5e-6 l=12.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1700 20 0 0 {name=lr9 lab=dm}
 C {lab_pin.sym} -1700 80 0 0 {name=lr10 lab=iref}
-T {dv = ga - iref, 60 mV; the rhigh two thirds cancel the rise of iref and of the} -1680 -260 0 0 0.2 0.2 {}
+T {dv = ga - iref, 56 mV; the rhigh two thirds cancel the rise of iref and of the} -1680 -260 0 0 0.2 0.2 {}
 T {tail with temperature, so the step holds 0.5 mV from 0 to 85 C} -1680 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -1100 -700 0 0 {name=Rtail w=1e-6 l=7.4e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -1100 -730 0 0 {name=lr11 lab=vdd}
@@ -194,7 +194,7 @@ C {lab_pin.sym} -220 -150 0 0 {name=lr33 lab=nb}
 C {lab_pin.sym} -180 -180 0 0 {name=lr34 lab=p}
 C {lab_pin.sym} -180 -150 0 0 {name=lr35 lab=vss}
 C {lab_pin.sym} -180 -120 0 0 {name=lr36 lab=vss}
-T {16 um2 each against vt mismatch; l 4u, so the drain levels do not matter} -1060 -220 0 0 0.2 0.2 {}
+T {16 um2 each against vt mismatch; l 4u, so their drain levels matter little} -1060 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 100 0 0 {name=MP1 l=4u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -520 100 0 0 {name=lr37 lab=p}
 C {lab_pin.sym} -480 70 0 0 {name=lr38 lab=vdd}
@@ -211,7 +211,7 @@ C {lab_pin.sym} -820 100 0 0 {name=lr45 lab=u}
 C {lab_pin.sym} -780 70 0 0 {name=lr46 lab=vdd}
 C {lab_pin.sym} -780 100 0 0 {name=lr47 lab=vdd}
 C {lab_pin.sym} -780 130 0 0 {name=lr48 lab=u}
-T {eight units take ia - ib, so Iu = (ia - ib)/8, 0.68 uA at 27 C} -760 180 0 0 0.2 0.2 {}
+T {eight units carry the MRA current less the MRB current, so Iu is an eighth of it, 0.75 uA at 27 C} -760 180 0 0 0.2 0.2 {}
 T {wire loads} -100 900 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l95 lab=foldp}
@@ -262,4 +262,4 @@ C {lab_pin.sym} 2800 1030 0 0 {name=lr62 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3000 1000 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3000 970 0 0 {name=lr63 lab=dm}
 C {lab_pin.sym} 3000 1030 0 0 {name=lr64 lab=vss}
-T {u runs past all 43 units} 1580 1060 0 0 0.2 0.2 {}
+T {u runs past all 39 units} 1580 1060 0 0 0.2 0.2 {}
