@@ -43,3 +43,5 @@ The die of the failure (sample 1, +3.83 mV before trim) now ends at code 7 and h
 A die's own offset also moves with temperature, apart from the DAC, and the DAC cannot follow that part. Sample 1 read 3.94, 3.83 and 3.56 mV at code 16 at 0, 27 and 85 C, while its step moved by only 1% between 27 and 85 C, so most of its -0.332 mV at 85 C is its own drift.
 
 The step also varies from die to die by about 5% from the reference's own mismatch (ten seeds of the block bench with the mismatch models gave 1.39 to 1.61 uA against 1.49 uA) and by more through iref, since Mb6 is 0.63 um2.
+
+The step now depends on the supply, which the fixed unit current did not. On the nominal die at 27 C it is 0.472, 0.501 and 0.527 mV at vdd 1.08, 1.2 and 1.32 V, against 0.513, 0.515 and 0.516 mV before (probe decks on the trim bench's cells, vdd changed in the header). About half of it is the replica pair, whose source follows vdd while its drains sit at fixed diode levels, so its vsd changes by the supply's change. The rest is iref, whose sink Mb6 sees the string's bottom node, which follows vdd too. A die trimmed at 1.2 V and run at 1.08 V therefore moves by about 6% of its correction, up to 0.46 mV at the end of the range. Holding the pair's drains at the folding-node level through cascodes, and the string's bottom node at a fixed level, would remove both parts; neither has been tried yet.
