@@ -3,11 +3,10 @@ CPU time
 
 Each bench was timed at the typical corner with ``signoff sim signoff/hamsa.toml BENCH --corner tt``
 under ``/usr/bin/time``, one ngspice thread a run, on the 8-core development machine, on the design of
-commit 8f6e30a, with the OTA and the bias generator simulated from their extracted netlists. The user
-time covers every ngspice run of the call. At tt, ``step`` runs three points (vddio 3.3 V, vddio 3.6 V
-for the split-supply rows, and 85 C for the rows of design review D1), ``ota_ac`` two (27 C and 85 C),
-and ``trim`` was run with two mismatch samples. The second column gives the figures of commit 9769486,
-where every block was simulated from its schematic.
+commit e19699a, with the OTA and the bias generator simulated from their extracted netlists. The user
+time covers every ngspice run of the call. At tt, ``step`` runs four points and ``ota_ac`` three, because
+the project's rows at 85 C and at the low supplies add theirs, and ``trim`` and ``cm_error`` were run
+with two mismatch samples. The previous column gives the figures of commit 8f6e30a.
 
 .. list-table::
    :header-rows: 1
@@ -15,76 +14,73 @@ where every block was simulated from its schematic.
    * - Bench
      - Runs in the call
      - CPU time, s
-     - Schematic, s
+     - Previous, s
      - Per run, s
    * - step
-     - 3
+     - 4 (vddio 3.3 and 3.6 V, 85 C, and 85 C with the low supplies)
+     - 417.8
      - 277.2
-     - 92.4
-     - 92
+     - 104
    * - loop
      - 1
+     - 10.6
      - 4.8
-     - 3.6
-     - 4.8
+     - 10.6
    * - cm_loop
      - 1
+     - 10.7
      - 4.8
-     - 3.0
-     - 4.8
+     - 10.7
    * - cm1_loop
      - 1
+     - 7.1
      - 4.2
-     - 4.3
-     - 4.2
+     - 7.1
    * - ota_ac
-     - 2
+     - 3 (27 C, 85 C, and 85 C at 1.08 V)
+     - 6.1
      - 5.1
-     - 1.7
-     - 2.6
+     - 2.0
+   * - rejection
+     - 1
+     - 5.8
+     - new
+     - 5.8
+   * - cm_error
+     - 2 samples
+     - 5.3
+     - new
+     - 2.6 a sample
    * - noise
      - 1 (at 85 C, with its Tcl post)
+     - 8.1
      - 5.9
-     - 4.1
-     - 5.9
+     - 8.1
    * - thd
      - 1
+     - 402.6
      - 271.0
-     - 170.9
-     - 271
+     - 403
    * - startup
      - 1 (two supply orders)
+     - 638.2
      - 524.6
-     - 282.7
-     - 525
+     - 638
    * - trim
      - 2 samples
+     - 408.9
      - 189.8
-     - 116.2
-     - 95 a sample
+     - 205 a sample
    * - model
      - 1 (loop, slewing, static and step decks, and two Icarus runs)
+     - 266.1
      - 211
-     -
-     - 211
+     - 266
 
-The model bench was timed with ``signoff sim signoff/hamsa.toml model --corner tt`` (211 s of CPU time
-on one thread) on the working tree just before commit adc84b4, whose later changes to the model's
-testbenches take about a second of it. It has no schematic figure because it came after the OTA was drawn.
-Its step deck is the step bench's own, so about 92 s of it repeat the step bench's run at the corner.
+``trim`` takes about twice as long a sample as before, because after the search it runs the found code
+one period longer and then the same die at 0 C and at 85 C in two more ngspice sessions. The long
+transient benches (step a point, thd, startup, model) take 13 to 49% longer than on commit 8f6e30a. That
+was not split between the circuit's changes and the machine's load. ``model`` repeats the step bench's
+run at the corner inside its own time.
 
-The extracted OTA adds about 400 wiring capacitors, and the long transient benches take 1.6 to 3 times
-their schematic time. A whole ``signoff run`` of signoff/hamsa.toml holds seven step runs (the four
-corners, ss_cold at vddio 3.6 V, tt at 85 C and ff at 85 C with the low supplies), four runs each of
-loop, cm_loop, cm1_loop, noise, thd, startup and model, six of ota_ac, twenty trim samples and the three
-planted faults (one step run at tt, eight for settling). From the typical times above that comes to
-about 125 CPU minutes, an estimate that was not measured as a whole. It is over the plan's budget of 50
-CPU minutes, mostly for startup (35 minutes), trim (32 minutes) and model (14 minutes).
-
-The CI run named in the README (``bash .ci/run`` on a clean clone of commit 0f5bc7d with an empty HOME,
-signoff on all 8 cores) took 1777 s: 1508 s for the specification rows of signoff/hamsa.toml, 217 s for
-its faults, about 15 s for signoff/ota.toml, the rest for netlisting, drawing and the unit tests. The
-run before the model bench (commit 8f6e30a) took 1006 s, 902 s of it for the rows. In that run signoff
-started the four startup runs 720 to 800 s into the rows, after the trim samples and the four model runs
-(about 250 s each) had held the cores. The startup runs take 650 to 710 s each and end the rows at
-1506 s, so they set the run's length. By the same estimate, a 2-core machine would need about 65 minutes.
+CI_RUN_PARAGRAPH

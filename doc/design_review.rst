@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before the first circuit, each time on the requirements and the plan alone.
 The first review gave ten findings (R1 to R10), the second three more (C1 to C3). The first circuit was
 then reviewed by probing its benches (D1 to D6), and the repaired OTA twice more before it was built into
-the macro (E1 to E7, then F1). Each table keeps the failing case, its severity, the fix, and the test or
+the macro (E1 to E7, then F1). The built macro was reviewed once more (G1 to G6). Each table keeps the failing case, its severity, the fix, and the test or
 run in this repository that covers it. Where no test covers a case yet, the row says so. Figures named
 "in the recorded run" come from the run named in the README.
 
@@ -232,10 +232,114 @@ Repaired OTA
        vcm, so the startup criterion of 10 mV is never met there. The common mode drifts by about 10 mV between tt and
        that point.
      - serious
-     - None yet. The case is listed in signoff/pending with its figure.
-     - ``signoff sim signoff/hamsa.toml startup --corner ff_cold --at temp=85 --at vdd=1.08 --at vddio=3.0``
-       by hand. The startup bench is not part of ``make crossings``.
+     - Closed by the common-mode sense of G2, which keeps the output common mode within 10 mV of vcm there.
+     - ``signoff sim signoff/crossings/crossings.toml startup --corner fast_hot_low`` by hand (0.098 us on
+       commit ab287f6). The startup bench is not part of ``make crossings``.
 
 The second review also found the folding cascodes 60 mV above vdsat at ff, 85 C and 1.08 V, short of the
 100 mV that D1 aims for, with every row met there; this is listed in signoff/pending too.
 
+Built macro
+-----------
+
+The macro with the OTA and the bias generator drawn was reviewed by a clean-clone CI run, by probes at
+single corners and by one reading of the netlists, the drawing script and the benches. The figures of the
+failing cases come from that review's runs on commit 157cd91.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The trim DAC's step was a fixed copy of ibias while the input stage's gm falls with temperature, so
+       the input-referred step was 0.481, 0.513 and 0.584 mV at 0, 27 and 85 C. A die at +3.9 mV before
+       trim, held at its 27 C code, read +0.379 mV at 0 C and -0.885 mV at 85 C.
+     - serious
+     - The unit current is the difference current of a PMOS replica of the input devices (0.4 um length,
+       2.5 uA/um) driven by a 56 mV gate difference, two thirds of it across rhigh, so the step follows the
+       input stage's gm: 0.500, 0.501 and 0.499 mV at 0, 27 and 85 C on the nominal die
+       (doc/notes/trim-temperature.md). The step now moves with the core supply, 0.47 to 0.53 mV from
+       1.08 to 1.32 V, which is listed in signoff/pending.
+     - ``trim`` holds the code found at 27 C on the same die at 0 and 85 C (signoff's header for the sample
+       with only ``.temp`` changed). Rows offset_trimmed_cold and offset_trimmed_hot, at most 0.5 mV in
+       magnitude for every one of CI's 20 samples.
+   * - G2
+     - The output common mode rested on 2u/0.13u sense and reference pairs and a 5.5u/0.13u vbcm replica.
+       Over 20 mismatch samples at tt it was 0.4 to 31.8 mV off vcm, against cm_end's 20 mV, and at ff,
+       85 C, vdd 1.08 V, vddio 3.0 V it ended each hold 16.6 mV off, so startup never settled there (F1).
+     - serious
+     - The first stage senses its common mode with a tail-coupled quad in weak inversion (Ms 18u/0.5u,
+       Mr 6u/0.5u, 55 uA tail) and a 1:3 reference mirror, which keeps the first-stage loop about 10.6 dB
+       below unity. The vbcm replica is 9.6u/0.13u at 80 uA. The spread is 6.3 mV rms at tt by the kit's
+       mismatch parameters (doc/notes/common-mode-mismatch.md). This also closes F1.
+     - Row cm_error_mismatch: ``cm_error`` prints the output common-mode error at the operating point of
+       the hold configuration, at most 20 mV for each of 20 samples at tt. Rows cm1_gain_margin, cm_end
+       and startup at every corner; startup at the fast_hot_low crossing by hand (0.098 us).
+   * - G3
+     - In the extracted OTA, inn carried 37.0 fF of wiring and inp 28.7 fF, 20.0 and 10.8 fF of it to
+       vdd, and the sampler's six-finger top-plate short put about 2 fF more junction on topn. In hold the
+       output common mode, which the top plates follow through Cs, came out differential at -44 to -46 dB,
+       and vdd at -42 to -44 dB.
+     - serious
+     - Mirrored nets are drawn as mirror images, and pairs that cannot be get the same neighbours: the quad
+       lanes run to both ends, the second quad row holds the partner units, risers sit at the outer ends,
+       and crossing tracks run between supply tracks. Every pair of the extracted OTA agrees within 0.3 fF.
+       The top-plate short has five fingers (doc/notes/input-asymmetry.md).
+     - Rows cm_to_diff (at most -61 dB), vdd_rejection (at most -62 dB) and vddio_rejection (at most
+       -70 dB) of ``rejection`` at every corner, derived below.
+   * - G4
+     - The trim bench started cmfb at 0.45 V against its steady 0.52 V and read in the second hold, with
+       the output common mode still 12.4 mV off. The nominal die read 0.309 mV there and 0.216 mV settled.
+     - serious
+     - cmfb starts at vbcm through the step bench's start-up fixture. The nominal die reads 0.215 mV, and
+       0.212 mV one period later (doc/notes/trim-bench-start.md).
+     - ``trim`` runs the found code one period longer and prints ``read_drift_mv``. Row trim_read_drift, at
+       most 0.02 mV in magnitude for every sample.
+   * - G5
+     - After slewing the transistors overshot by 30 to 53 mV with a tail slower than the loop's own, while
+       the two-pole model cannot overshoot, so model_agreement read 9.98% at tt against 10%. Each clamp
+       mirror's dp2 recovered through a 5 uA bleeder with about 2 ns, and its mirror kept injecting into o1
+       meanwhile.
+     - serious
+     - Each clamp mirror's reset is gated by its own folding node, so it holds dp2 at vdd at rest, lets the
+       clamp current through while the folding node sits at the clamp, and ends the injection when the node
+       leaves it. A wider bleeder and two model extensions were tried first
+       (doc/notes/recycled-injection-tail.md). The overshoot from the folding nodes' own return remains.
+     - Row model_agreement_close, at most 5% at every corner, beside the locked 10%.
+   * - G6
+     - On a machine whose python3 is the system one, ``.ci/run`` stopped at pip's
+       "externally-managed-environment" while installing pytest.
+     - serious
+     - ``.ci/run`` makes a virtual environment that sees the site packages and installs pytest, and klayout
+       where it is missing, into it. Debian's python3-venv is installed first where the venv module or
+       ensurepip is missing.
+     - ``env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin HOME= bash .ci/run`` on a
+       clean clone, as well as with the development machine's own python3 first on PATH.
+   * - G7
+     - Minor findings. scripts/trim.py accepted a run whose operating point came through ngspice's
+       transient fallback. The startup bench paired the gates at 0 V with the I/O rail first, the reverse of
+       R4. ``ota_ac`` did not say that it reads the gain with the load gates held at their bias. The
+       first-stage common-mode loop stayed 19 to 20 dB below unity, so it corrected little in hold.
+     - minor
+     - trim.py fails on a "transient op" line. The startup bench now pairs the gates at 0 V with the core
+       rail first and the gates at vdd with the I/O rail first. ``ota_ac`` says in its title and beside its
+       fixtures that the load gates sit on vbl through 10 Mohm, which holds them at their bias below about
+       25 kHz. The common-mode sense quad of G2 raised the first-stage loop's peak gain to about -11 dB.
+     - tests/test_trim.py (a fallback log is refused); ``startup``; row cm1_gain_margin.
+
+The rejection rows take their limits from the 10-bit quantizer behind the macro, whose step is 0.78 mV
+(0.8 V over 1024). A disturbance must move the held differential output by less than an eighth of that
+step, 0.098 mV. The disturbance is 100 mV of output common mode (the cm_peak limit), 120 mV of vdd ripple
+and 300 mV of vddio ripple (half of each supply's specified range), so the limits are
+20 log10(0.098 mV / disturbance), rounded down to a whole dB: -61, -62 and -70 dB. In hold the inputs are
+cut off by the open hv switches, so the common mode that matters is the top plates', which follow the
+output common mode through Cs. The bench therefore drives equal currents into both outputs, and vddio
+through phi2h, which the level shifter ties to vddio in hold.
+
+The I/O rail's power row (vddio_power, at most 200 uW) takes the share that the plan's revision after the
+built macro gives the level shifters and the hv switch gates they drive.

@@ -111,7 +111,8 @@ width (doc/notes/bias-finger-split.md).
 | --- | --- | --- |
 | Input quad and followers (M4a to M4d, Mfp, Mfn) | 32 single-finger units in two rows of 16 between dummies, each row symmetric about the axis | 0.000 um |
 | Recycling mirrors (M24a:M24b, M24c:M24d) | two-finger units at 1:2 in the order dummy b a b b a b dummy | 0.000 um |
-| The two halves | 18 mirrored pairs of devices | 0.000 um |
+| Common-mode sense quad (Ms1, Ms2 against Mr1, Mr2, with the tail Mt1, Mt2) | mirrored pairs in the first NMOS row, sense and reference each split across the axis | 0.000 um |
+| The two halves | 19 mirrored pairs of devices | 0.000 um |
 
 The offsets are printed by layout/ota.tcl. signoff/ota.toml, of kind analog, runs the kit's KLayout DRC
 and Magic with netgen for LVS on both cells, holds the locked DC gain row on the extracted OTA, and runs

@@ -17,4 +17,7 @@ Each was run with `signoff sim signoff/hamsa.toml model` on the drawing of ba3f3
 ## Fix
 The bleeder became a reset. Mbkp (Mbkn) is now a 2u/0.5u PMOS whose gate is its own folding node foldp (foldn). At rest the folding node sits near 0.24 V, so the reset is fully on and holds dp2 at vdd. While the folding node is clamped near 0.69 V its gate drive is small, and the clamp mirror still pulls dp2 down and recycles its current into o1. As soon as the folding node leaves the clamp, the reset turns on hard and ends the injection. In the same probes dn2 was back at vdd 7 ns into hold instead of about 12 ns, and model_agreement read 4.1% at tt, 3.5% at ss_hot, 4.1% at ss_cold and 4.8% at ff_cold. The overshoot itself stays near 28 mV at tt, because the folding node's own return is unchanged.
 
+## Still open
+With the common-mode sense quad of the output common-mode repair and the symmetric drawing merged, the model bench at each corner (`signoff sim signoff/hamsa.toml model`, commit e19699a) reads 1.9% at tt and 1.8% at ss_hot, but 9.0% at ss_cold and 8.5% at ff_cold. At ss_cold the output overshoots by 46 mV about 7 ns into hold, and the opposite folding node then rises from its rest level of 0.23 V to 0.41 V and takes about 4 ns to return, so the transistors settle in 11.4 ns where the model settles in 10.4 ns. The two-pole model has no state for a folding node away from its rest level, and the three attempts above found no model extension that holds at every corner. The row model_agreement_close therefore stays in signoff/pending with these figures, while the locked 10% is met at every corner.
+
 The CI run named in the README gives the figures of the design as it stands.
