@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before the first circuit, each time on the requirements and the plan alone.
 The first review gave ten findings (R1 to R10), the second three more (C1 to C3). The first circuit was
 then reviewed by probing its benches (D1 to D6), and the repaired OTA twice more before it was built into
-the macro (E1 to E7, then F1). The built macro was reviewed once more (G1 to G6). Each table keeps the failing case, its severity, the fix, and the test or
+the macro (E1 to E7, then F1). The built macro was reviewed once more (G1 to G6, and minor findings). Each table keeps the failing case, its severity, the fix, and the test or
 run in this repository that covers it. Where no test covers a case yet, the row says so. Figures named
 "in the recorded run" come from the run named in the README.
 
@@ -320,7 +320,7 @@ failing cases come from that review's runs on commit 157cd91.
        ensurepip is missing.
      - ``env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin HOME= bash .ci/run`` on a
        clean clone, as well as with the development machine's own python3 first on PATH.
-   * - G7
+   * - Minor
      - Minor findings. scripts/trim.py accepted a run whose operating point came through ngspice's
        transient fallback. The startup bench paired the gates at 0 V with the I/O rail first, the reverse of
        R4. ``ota_ac`` did not say that it reads the gain with the load gates held at their bias. The
