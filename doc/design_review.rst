@@ -4,9 +4,10 @@ Design review
 The plan was reviewed twice before the first circuit, each time on the requirements and the plan alone.
 The first review gave ten findings (R1 to R10), the second three more (C1 to C3). The first circuit was
 then reviewed by probing its benches (D1 to D6), and the repaired OTA twice more before it was built into
-the macro (E1 to E7, then F1). The built macro was reviewed once more (G1 to G6, and minor findings). Each table keeps the failing case, its severity, the fix, and the test or
-run in this repository that covers it. Where no test covers a case yet, the row says so. Figures named
-"in the recorded run" come from the run named in the README.
+the macro (E1 to E7, then F1). The built macro was reviewed once more (G1 to G6, and minor findings).
+Each table keeps the failing case, its severity, the fix, and the test or run in this repository that
+covers it. Where no test covers a case yet, the row says so. Figures named "in the recorded run" come
+from the run named in the README.
 
 Plan
 ----
