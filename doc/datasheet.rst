@@ -473,11 +473,14 @@ The model bench's figures in the same CI run:
      - 0.36
 
 The model does not carry the transistors' overshoot after slewing. The transistors slew until the output
-is close to its final value and then overshoot by about 30 mV at tt (the model bench's step deck
-at tt, run by hand on 2026-12-25 with its waveform written), while the model leaves slewing about 0.25 V
-before the end and lands more softly. At tt the model therefore settles 0.9 ns early, close to the limit
-of model_agreement. The model has no static nonlinearity, no noise and no charge injection, and its trim
-steps are exactly equal.
+is close to its final value and then overshoot by 30 to 50 mV, while the model leaves slewing about
+0.25 V before the end and lands more softly. Each clamp mirror's reset is gated by its own folding node,
+so the current that the clamps recycle into o1 ends with the slewing (doc/notes/recycled-injection-tail.md),
+and at tt and ss_hot the model settles within 2% of the transistors. At ss_cold and ff_cold the opposite
+folding node swings about 0.18 V above its rest level after the overshoot and takes about 4 ns to return,
+which the two-pole model cannot show, so the model is 8.5 to 9% off there, within the specification's
+10% but not within the project's 5% (row model_agreement_close, listed in signoff/pending). The model has
+no static nonlinearity, no noise and no charge injection, and its trim steps are exactly equal.
 
 The self-checking testbench model/hamsa_tb.sv runs in ``make test``. It checks that both outputs are
 defined from time zero, that each held value lies within the gain error of its sample, that codes 15 and
@@ -522,19 +525,21 @@ commit db85892).
 Power
 -----
 
-The power row measures both rails while the THD sine is sampled at 20 MS/s at tt. The two level
-shifters draw about 0.19 mW of it from vddio, 93 uW each at tt in benches/blocks/level_shifter.sp (``make
-blocks`` on 2026-12-25 at commit 0f5bc7d), more than the 0.15 mW that the power budget allots to vddio.
-The total, 2.65 mW in the CI run, is within the specification's 3.5 mW.
+The power row measures both rails while the THD sine is sampled at 20 MS/s at tt. The step bench also
+prints the power drawn from vddio at every corner, which the two level shifters and the hv switch gates
+that they drive take (row vddio_power, at most the plan's 0.2 mW share). The figures are in the
+characteristics table.
 
 Layout
 ------
 
 The OTA and the bias generator are drawn by Magic Tcl scripts (layout/ota.tcl, layout/bias.tcl) from the
 kit's device generators. The input quad and its followers are 32 single-finger units in common centroid
-between dummies, the 1:2 recycling mirrors are interdigitated, and the two halves are mirror images. Both
-cells pass the kit's DRC with no error and match their schematics in LVS. The sampler, the CMFB, the trim
-DAC and the level shifters are not drawn.
+between dummies, the 1:2 recycling mirrors are interdigitated, the common-mode sense and reference devices
+share the axis, and the two halves are mirror images. The wiring of every mirrored pair of nets is drawn
+as a mirror image or with the same neighbours, so the pairs of the extracted OTA agree within 0.3 fF
+(doc/notes/input-asymmetry.md). Both cells pass the kit's DRC with no error and match their schematics
+in LVS. The sampler, the CMFB, the trim DAC and the level shifters are not drawn.
 
 Planted faults
 --------------
@@ -586,7 +591,11 @@ What is not verified
 - At ff, 85 C, vdd 1.08 V and vddio 3.0 V, a crossing outside CI, the folding cascodes keep 60 to 68 mV
   of margin against the 100 mV that the design review aims for (measured on the schematics, as
   signoff/pending says).
-- The vddio share of the power is over the plan's allotment (see Power).
+- The trim step follows the input stage's gm over temperature but moves with the core supply, 0.47 to
+  0.53 mV from 1.08 to 1.32 V at tt, so a code found at 1.2 V corrects a large offset less well at the
+  ends of the supply range (doc/notes/trim-temperature.md). No row covers the supply.
+- The model settles within 5% of the transistors at tt and ss_hot but not at ss_cold and ff_cold (see
+  Model).
 - The model is compared with the transistors on settling time alone. Its spectra and trim figures show
   what the model carries, not the transistors.
 - signoff/pending lists every open item with its figure.
