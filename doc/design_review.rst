@@ -333,6 +333,17 @@ failing cases come from that review's runs on commit 157cd91.
        25 kHz. The common-mode sense quad of G2 raised the first-stage loop's peak gain to about -11 dB.
      - tests/test_trim.py (a fallback log is refused); ``startup``; row cm1_gain_margin.
 
+The repaired circuits (commit e19699a) were reviewed once more against the specification by runs that
+tried to break them: the trim DAC alone over its codes at ten corners and over 20 mismatch draws, the
+common-mode loops and ``cm_error`` with 20 samples at every corner and crossing, start-up, the step and
+the rejection bench at crossings, the clamp leakage at ff, 85 C and 1.08 V, and the trim search at
+ss_hot and ff_cold with the code found at 27 C. No row failed. Three figures came close. At ss, 1.08 V
+the step grows by 6 to 9% from 27 to 85 C, and one die trimmed at 27 C held 0.44 mV at 85 C (that corner
+has no row). The DAC step now spreads by 6.2% (one sigma) over mismatch against 4.1% before, which at
+three sigma low leaves a range of about 6.3 mV. At ss_hot the step bench settles in 11.4 ns against 9.8 ns
+before the repair, with the held error unchanged. Start-up at the other crossings, the model bench, noise
+and THD were not part of that review.
+
 The rejection rows take their limits from the 10-bit quantizer behind the macro, whose step is 0.78 mV
 (0.8 V over 1024). A disturbance must move the held differential output by less than an eighth of that
 step, 0.098 mV. The disturbance is 100 mV of output common mode (the cm_peak limit), 120 mV of vdd ripple
