@@ -146,15 +146,17 @@ corner holds are run outside CI and recorded in doc/crossings.rst.
 Characteristics
 ---------------
 
-The table is signoff's spec/table.md from ``bash .ci/run`` on a clean clone of commit 0f5bc7d
-(2026-12-25), with an empty HOME. Each row is the worst over the corners named in Operating conditions.
-Source "extracted" marks a row whose bench holds only the drawn OTA and bias generator, simulated from
-their extracted netlists. "Extracted OTA and bias, other blocks schematic" marks a row whose bench also
-holds the sampler, the CMFB, the trim DAC, the level shifters and the kit's phase buffers, which are
-simulated from their schematics with estimated wire loads (signoff's "met on the schematic"). The
-model row compares the model with those transistors. The last ten rows are the project's own, derived
-in doc/design_review.rst. Every row is met but two: the sampled noise, which is open in signoff/pending,
-and the offset before trim, a stretch row that gates nothing.
+The table is signoff's spec/table.md from ``bash .ci/run`` on a clean clone of commit e88d742
+(2026-12-25), with an empty HOME and the system's python3. Each row is the worst over the corners named in
+Operating conditions. Source "extracted" marks a row whose bench holds only the drawn OTA and bias
+generator, simulated from their extracted netlists. "Extracted OTA and bias, other blocks schematic"
+marks a row whose bench also holds the sampler, the CMFB, the trim DAC, the level shifters and the kit's
+phase buffers, which are simulated from their schematics with estimated wire loads (signoff's "met on
+the schematic"). The model rows compare the model with those transistors. The rows after the noise,
+power and model rows are the project's own, derived in doc/design_review.rst. Every row is met but
+three: the sampled noise, which is out of reach with the specified topology within 3.5 mW, the model's
+agreement within 5% (met at tt and ss_hot, 9.0% at ss_cold and 8.5% at ff_cold), both open in
+signoff/pending, and the offset before trim, a stretch row that gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -168,85 +170,85 @@ and the offset before trim, a stretch row that gates nothing.
      - Source
    * - OTA DC gain, differential, open loop
      - at least 70
-     - 73.663
+     - 73.376
      - dB
      - ss_hot
      - extracted
    * - Phase margin of the hold configuration, 1 pF a side
      - at least 55
-     - 69.131
+     - 66.628
      - deg
      - ff_cold
      - extracted OTA and bias, other blocks schematic
    * - 0.8 V differential step to 0.1% of its ideal value, from the start of hold
      - at most 20
-     - 12.435
+     - 11.441
      - ns
      - ss_cold
      - extracted OTA and bias, other blocks schematic
    * - Held value against the sampled input at the end of hold, typical
      - at most 0.8
-     - 0.4806
+     - 0.5129
      - mV
      - tt
      - extracted OTA and bias, other blocks schematic
    * - Held value against the sampled input at the end of hold
      - at most 0.8
-     - 0.6777
+     - 0.6722
      - mV
      - ss_hot
      - extracted OTA and bias, other blocks schematic
    * - 0.8 V differential step to 0.1%, slow and cold with vdd 1.08 V and vddio 3.6 V
      - at most 20
-     - 12.551
+     - 11.406
      - ns
      - ss_cold vddio=3.6
      - extracted OTA and bias, other blocks schematic
    * - Held value against the sampled input, slow and cold with vdd 1.08 V and vddio 3.6 V
      - at most 0.8
-     - 0.4735
+     - 0.4577
      - mV
      - ss_cold vddio=3.6
      - extracted OTA and bias, other blocks schematic
    * - Input offset after the trim search, every mismatch sample, typical
      - at most 0.5
-     - 0.24081
+     - 0.2527
      - mV
-     - tt sample 9
+     - tt sample 14
      - extracted OTA and bias, other blocks schematic
    * - Input offset before trim, mean plus and minus three sigma, typical
      - at least -4, at most 4
-     - 6.1833 (missed, stretch)
+     - 5.6685
      - mV
      - tt, 3sigma of 20 samples
      - extracted OTA and bias, other blocks schematic
    * - THD of the held samples, 0.8 Vpp differential sine near 1 MHz, coherent
      - at most -60
-     - -99.24
+     - -105.4
      - dBc
-     - ff_cold
+     - ss_hot
      - extracted OTA and bias, other blocks schematic
    * - Sampled noise in hold, rms differential, at 85 C: OTA part from .noise plus kT/C
      - at most 200
-     - 254.02 (missed)
+     - 254.95
      - uV
      - ff_cold temp=85
      - extracted OTA and bias, other blocks schematic
    * - Power from both rails while sampling the THD sine at 20 MS/s
      - at most 3.5
-     - 2.6511
+     - 2.7313
      - mW
      - tt
      - extracted OTA and bias, other blocks schematic
    * - Model's settling time to 0.1% against the transistors', same corner
      - at most 10
-     - 9.9767
+     - 9.013
      - %
-     - tt
-     - model against transistors (OTA, bias extracted)
+     - ss_cold
+     - extracted OTA and bias, other blocks schematic
    * - Phase margin of the common-mode loop in hold
      - at least 45
-     - 91.444
+     - 84.365
      - deg
      - ff_cold
      - extracted OTA and bias, other blocks schematic
@@ -258,63 +260,117 @@ and the offset before trim, a stretch row that gates nothing.
      - extracted OTA and bias, other blocks schematic
    * - OTA DC gain, typical at 85 C
      - at least 70
-     - 72.956
+     - 72.991
      - dB
      - tt temp=85
      - extracted
    * - 0.8 V differential step to 0.1%, typical at 85 C
      - at most 20
-     - 9.5674
+     - 9.5052
      - ns
      - tt temp=85
      - extracted OTA and bias, other blocks schematic
    * - Held value against the sampled input, typical at 85 C
      - at most 0.8
-     - 0.5436
+     - 0.5708
      - mV
      - tt temp=85
      - extracted OTA and bias, other blocks schematic
    * - OTA DC gain, fast at 85 C with vdd 1.08 V
      - at least 70
-     - 71.351
+     - 71.013
      - dB
      - ff_cold temp=85 vdd=1.08
      - extracted
    * - 0.8 V differential step to 0.1%, fast at 85 C with vdd 1.08 V and vddio 3.0 V
      - at most 20
-     - 11.492
+     - 12.515
      - ns
      - ff_cold temp=85 vdd=1.08 vddio=3.0
      - extracted OTA and bias, other blocks schematic
    * - Held value against the sampled input, fast at 85 C with vdd 1.08 V and vddio 3.0 V
      - at most 0.8
-     - 0.6262
+     - 0.6648
      - mV
      - ff_cold temp=85 vdd=1.08 vddio=3.0
      - extracted OTA and bias, other blocks schematic
    * - Peak output common-mode deviation from vcm during the hold of a 0.8 V step
      - at most 100
-     - 58.757
+     - 65.573
      - mV
      - ff_cold
      - extracted OTA and bias, other blocks schematic
    * - Output common-mode error at the end of hold
      - at most 20
-     - 9.8575
+     - 8.1067
      - mV
      - ss_cold
      - extracted OTA and bias, other blocks schematic
    * - Largest loop gain of the first-stage common-mode loop in hold; below 0 dB it cannot oscillate
      - at most -6
-     - -18.948
+     - -10.597
      - dB
      - ff_cold
      - extracted OTA and bias, other blocks schematic
    * - Output at the 50% point of phi2 against the previous sample
      - at most 20
-     - 13.186
+     - 15.521
      - mV
      - ff_cold
+     - extracted OTA and bias, other blocks schematic
+   * - Power from vddio while stepping at 20 MS/s, level shifters and hv switch gates
+     - at most 200
+     - 143.51
+     - uW
+     - ff_cold
+     - extracted OTA and bias, other blocks schematic
+   * - Model's settling time to 0.1% against the transistors', same corner, within half the specification's margin
+     - at most 5
+     - 9.013
+     - %
+     - ss_cold
+     - extracted OTA and bias, other blocks schematic
+   * - Differential output per output common mode in hold, 1 MHz; 100 mV gives under 1/8 of a 10-bit step
+     - at most -61
+     - -87.071
+     - dB
+     - ss_hot
+     - extracted OTA and bias, other blocks schematic
+   * - Differential output per vdd ripple in hold, 1 MHz; 120 mV gives under 1/8 of a 10-bit step
+     - at most -62
+     - -74.423
+     - dB
+     - ss_cold
+     - extracted OTA and bias, other blocks schematic
+   * - Differential output per vddio ripple in hold, 1 MHz; 300 mV gives under 1/8 of a 10-bit step
+     - at most -70
+     - -134.97
+     - dB
+     - ff_cold
+     - extracted OTA and bias, other blocks schematic
+   * - Output common-mode error at the operating point of the hold configuration, every mismatch sample, typical
+     - at most 20
+     - 12.353
+     - mV
+     - tt sample 8
+     - extracted OTA and bias, other blocks schematic
+   * - Input offset at 0 C with the code found at 27 C, every mismatch sample, typical
+     - at least -0.5, at most 0.5
+     - 0.32851
+     - mV
+     - tt sample 14
+     - extracted OTA and bias, other blocks schematic
+   * - Input offset at 85 C with the code found at 27 C, every mismatch sample, typical
+     - at least -0.5, at most 0.5
+     - 0.32196
+     - mV
+     - tt sample 10
+     - extracted OTA and bias, other blocks schematic
+   * - Change of the trimmed offset when read one period later, every mismatch sample, typical
+     - at least -0.02, at most 0.02
+     - -0.0044885
+     - mV
+     - tt sample 5
      - extracted OTA and bias, other blocks schematic
 
 Curves
@@ -412,65 +468,65 @@ The model bench's figures in the same CI run:
      - ss_cold
      - ff_cold
    * - crossover_mhz
-     - 122.31
-     - 95.84
-     - 118.27
-     - 145.04
+     - 120.23
+     - 93.93
+     - 115.82
+     - 143.13
    * - phase_margin_deg
-     - 72.3
-     - 74.0
-     - 77.7
-     - 69.1
+     - 70.0
+     - 72.0
+     - 75.5
+     - 66.6
    * - slew_rise_v_per_us
-     - 227.1
-     - 155.3
-     - 169.4
-     - 292.1
+     - 225.0
+     - 154.3
+     - 168.0
+     - 287.4
    * - slew_fall_v_per_us
-     - 209.0
-     - 148.5
-     - 144.6
-     - 266.7
+     - 206.4
+     - 146.3
+     - 141.5
+     - 263.9
    * - gain
-     - 0.999504
-     - 0.999314
      - 0.999506
-     - 0.999629
+     - 0.999249
+     - 0.999448
+     - 0.999636
    * - offset_mv
-     - 0.317
-     - 0.405
-     - 0.426
-     - 0.242
+     - 0.253
+     - 0.227
+     - 0.219
+     - 0.276
    * - trim_step_mv
-     - 0.513
-     - 0.520
-     - 0.417
-     - 0.554
+     - 0.505
+     - 0.453
+     - 0.438
+     - 0.551
    * - delay_ns
      - 0.712
      - 1.112
      - 0.998
      - 0.518
    * - Settling, transistors, ns
-     - 9.45
-     - 9.77
-     - 12.43
-     - 7.26
+     - 8.78
+     - 11.41
+     - 11.44
+     - 8.56
    * - Settling, model, ns
-     - 8.51
-     - 10.25
-     - 11.83
-     - 7.23
+     - 8.95
+     - 11.59
+     - 10.41
+     - 9.29
    * - Settling, two poles without slew limit, ns
-     - 7.10
-     - 6.96
-     - 8.93
-     - 6.00
+     - 7.32
+     - 9.29
+     - 7.04
+     - 8.16
    * - settle_error_pct (model_agreement)
-     - 9.98
-     - 4.89
-     - 4.86
-     - 0.36
+     - 1.90
+     - 1.58
+     - 9.01
+     - 8.52
 
 The model does not carry the transistors' overshoot after slewing. The transistors slew until the output
 is close to its final value and then overshoot by 30 to 50 mV, while the model leaves slewing about
@@ -519,8 +575,15 @@ is then written to the trim pins and kept there. In simulation (the ``trim`` ben
 reruns the found code one period longer and prints the change of the reading (read_drift_mv), and runs
 the same die, through a copy of signoff's header that differs only in its ``.temp`` line, at 0 C and
 85 C with that code (offset_cold_mv, offset_hot_mv). A reply from ngspice that shows its transient
-operating point fails the run. One mismatch sample takes about 195 s of CPU time (20 samples at tt,
-commit db85892).
+operating point fails the run. One mismatch sample takes about 205 s of CPU time (two samples at tt,
+commit e19699a).
+
+The macro is trimmed once at 27 C, at the supply it will run from, and the code is kept over the
+temperature range. Over CI's 20 mismatch samples at tt (CI run of e88d742) the residual after trim is at
+most 0.253 mV at 27 C, and with the same code the offset lies between -0.304 and 0.329 mV at 0 C and
+between -0.259 and 0.322 mV at 85 C. One period later the reading moves by at most 0.0045 mV. The step
+moves with the core supply (see What is not verified), so a macro trimmed at 1.2 V and run at 1.08 V
+or 1.32 V keeps up to 6% of its correction as error.
 
 Power
 -----
@@ -581,13 +644,37 @@ so there is no OpenROAD flow and no logic fault.
 What is not verified
 --------------------
 
-- The sampled noise row is missed, 232 to 254 uV against 200 uV in the CI run, after seven recorded attempts
+- The sampled noise row is missed, 233 to 255 uV against 200 uV in the CI run, and is out of reach with
+  the specified topology within 3.5 mW, as the locked limits record after the recorded attempts
   (doc/notes/hold-noise.md). ngspice has no periodic noise analysis, so the figure is an estimate from
-  ``.noise`` in the hold configuration with kT/C added.
+  ``.noise`` in the hold configuration with kT/C added. The breakdown at tt and 85 C in the CI run
+  (241 uV in all) is given below, each term in uV rms differential. The terms outside the first stage
+  already give 193 uV, so a noiseless first stage would still leave the row at its limit. Cascode
+  compensation into the folding nodes in place of the nulling resistors, probed in the design review of
+  the built macro, raised the hold part to 859 uV, because the folding nodes' noise currents then reach the output through Cc.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Source
+       - uV
+     * - sampled kT/C (Cs share 0.83 of the 1.20 pF top plate)
+       - 109
+     * - stage 2 (M11 to M14)
+       - 113
+     * - Miller nulling resistors
+       - 101
+     * - hold switches
+       - 42
+     * - load gates
+       - 21
+     * - first stage: followers 92, input quad 75, recycling mirrors 64, cascodes and loads 38, common-mode loops 33, bias and trim 21
+       - 145
+
 - Only the OTA and the bias generator are drawn and extracted. The sampler, the CMFB, the trim DAC and
   the level shifters are simulated from their schematics with estimated wire loads, so every row whose
   bench holds them is met on the schematic only.
-- The offset before trim, 3 sigma, is a stretch row and is missed, 6.18 mV against 4 mV in the CI run.
+- The offset before trim, 3 sigma, is a stretch row and is missed, 5.67 mV against 4 mV in the CI run.
 - At ff, 85 C, vdd 1.08 V and vddio 3.0 V, a crossing outside CI, the folding cascodes keep 60 to 68 mV
   of margin against the 100 mV that the design review aims for (measured on the schematics, as
   signoff/pending says).

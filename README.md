@@ -40,35 +40,44 @@ both outputs are driven. The core runs from
 
 ## Results
 
-The tables are signoff's spec/table.md from `bash .ci/run` on a clean clone of this repository (2026-12-25, commit 0f5bc7d), with an empty HOME. The run took 1777 s on 8 cores. Every bench simulates the OTA and the bias generator from their extracted netlists. Status "met" marks a row whose bench holds only those two drawn cells. "Met on the schematic" marks a row whose bench also holds the blocks that are not drawn (sampler, CMFB, trim DAC, level shifters and the kit's phase buffers), which are simulated from their schematics with estimated wire loads. The noise row is open and listed in signoff/pending, and the offset before trim is a stretch row. The last ten rows are the project's own: the hot and fast-hot cases of design review D1, the output common mode of D3, the first-stage common-mode loop of D5 and the previous sample at the start of hold of R3. Their limits are derived in doc/design_review.rst. signoff ended the run SIGNOFF OPEN, with only the noise row open, and all three planted circuit faults were caught.
+The tables are signoff's spec/table.md from `bash .ci/run` on a clean clone of this repository (2026-12-25, commit e88d742), run as `env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin HOME= CI=true bash .ci/run`, so with an empty HOME and the system's python3. The run took 1828 s on 8 cores. Every bench simulates the OTA and the bias generator from their extracted netlists. Status "met" marks a row whose bench holds only those two drawn cells. "Met on the schematic" marks a row whose bench also holds the blocks that are not drawn (sampler, CMFB, trim DAC, level shifters and the kit's phase buffers), which are simulated from their schematics with estimated wire loads. The noise row is out of reach with the specified topology within 3.5 mW, as the lock records, and the offset before trim is a stretch row. The rows after the locked ones are the project's own: the hot and fast-hot cases of design review D1, the output common mode of D3, the first-stage common-mode loop of D5, the previous sample at the start of hold of R3, the I/O rail's power share, the model's agreement within 5% of G5, the rejection rows of G3, the common-mode error over mismatch of G2, the trimmed offset held at 0 and 85 C of G1 and the trim reading one period later of G4. Their limits are derived in doc/design_review.rst. signoff ended the run SIGNOFF OPEN, with the noise row and model_agreement_close open, both listed in signoff/pending, and all three planted circuit faults were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA DC gain, differential, open loop | at least 70 | 73.663 | dB | ss_hot | 73.663 | 77.608 | met |
-| Phase margin of the hold configuration, 1 pF a side | at least 55 | 69.131 | deg | ff_cold | 69.131 | 77.662 | met on the schematic |
-| 0.8 V differential step to 0.1% of its ideal value, from the start of hold | at most 20 | 12.435 | ns | ss_cold | 7.256 | 12.435 | met on the schematic |
-| Held value against the sampled input at the end of hold, typical | at most 0.8 | 0.4806 | mV | tt | 0.4806 | 0.4806 | met on the schematic |
-| Held value against the sampled input at the end of hold | at most 0.8 | 0.6777 | mV | ss_hot | 0.3765 | 0.6777 | met on the schematic |
-| 0.8 V differential step to 0.1%, slow and cold with vdd 1.08 V and vddio 3.6 V | at most 20 | 12.551 | ns | ss_cold vddio=3.6 | 12.551 | 12.551 | met on the schematic |
-| Held value against the sampled input, slow and cold with vdd 1.08 V and vddio 3.6 V | at most 0.8 | 0.4735 | mV | ss_cold vddio=3.6 | 0.4735 | 0.4735 | met on the schematic |
-| Input offset after the trim search, every mismatch sample, typical | at most 0.5 | 0.24081 | mV | tt sample 9 | 0.0013486 | 0.24081 | met on the schematic |
-| Input offset before trim, mean plus and minus three sigma, typical | at least -4, at most 4 | 6.1833 | mV | tt, 3sigma of 20 samples | -5.6487 | 6.1833 | missed on the schematic (stretch) |
-| THD of the held samples, 0.8 Vpp differential sine near 1 MHz, coherent | at most -60 | -99.24 | dBc | ff_cold | -105.35 | -99.24 | met on the schematic |
-| Sampled noise in hold, rms differential, at 85 C: OTA part from .noise plus kT/C | at most 200 | 254.02 | uV | ff_cold temp=85 | 232.32 | 254.02 | missed on the schematic |
-| Power from both rails while sampling the THD sine at 20 MS/s | at most 3.5 | 2.6511 | mW | tt | 2.6511 | 2.6511 | met on the schematic |
-| Model's settling time to 0.1% against the transistors', same corner | at most 10 | 9.9767 | % | tt | 0.3583 | 9.9767 | met on the schematic |
-| Phase margin of the common-mode loop in hold | at least 45 | 91.444 | deg | ff_cold | 91.444 | 93.023 | met on the schematic |
+| OTA DC gain, differential, open loop | at least 70 | 73.376 | dB | ss_hot | 73.376 | 77.596 | met |
+| Phase margin of the hold configuration, 1 pF a side | at least 55 | 66.628 | deg | ff_cold | 66.628 | 75.454 | met on the schematic |
+| 0.8 V differential step to 0.1% of its ideal value, from the start of hold | at most 20 | 11.441 | ns | ss_cold | 8.5607 | 11.441 | met on the schematic |
+| Held value against the sampled input at the end of hold, typical | at most 0.8 | 0.5129 | mV | tt | 0.5129 | 0.5129 | met on the schematic |
+| Held value against the sampled input at the end of hold | at most 0.8 | 0.6722 | mV | ss_hot | 0.4592 | 0.6722 | met on the schematic |
+| 0.8 V differential step to 0.1%, slow and cold with vdd 1.08 V and vddio 3.6 V | at most 20 | 11.406 | ns | ss_cold vddio=3.6 | 11.406 | 11.406 | met on the schematic |
+| Held value against the sampled input, slow and cold with vdd 1.08 V and vddio 3.6 V | at most 0.8 | 0.4577 | mV | ss_cold vddio=3.6 | 0.4577 | 0.4577 | met on the schematic |
+| Input offset after the trim search, every mismatch sample, typical | at most 0.5 | 0.2527 | mV | tt sample 14 | 0.002847 | 0.2527 | met on the schematic |
+| Input offset before trim, mean plus and minus three sigma, typical | at least -4, at most 4 | 5.6685 | mV | tt, 3sigma of 20 samples | -4.5377 | 5.6685 | missed on the schematic (stretch) |
+| THD of the held samples, 0.8 Vpp differential sine near 1 MHz, coherent | at most -60 | -105.4 | dBc | ss_hot | -121.18 | -105.4 | met on the schematic |
+| Sampled noise in hold, rms differential, at 85 C: OTA part from .noise plus kT/C | at most 200 | 254.95 | uV | ff_cold temp=85 | 232.99 | 254.95 | missed on the schematic |
+| Power from both rails while sampling the THD sine at 20 MS/s | at most 3.5 | 2.7313 | mW | tt | 2.7313 | 2.7313 | met on the schematic |
+| Model's settling time to 0.1% against the transistors', same corner | at most 10 | 9.013 | % | ss_cold | 1.5774 | 9.013 | met on the schematic |
+| Phase margin of the common-mode loop in hold | at least 45 | 84.365 | deg | ff_cold | 84.365 | 87.871 | met on the schematic |
 | From the end of the supply ramp until the output common mode stays within 10 mV of vcm | at most 2 | 0.0979 | us | ss_hot | 0 | 0.0979 | met on the schematic |
-| OTA DC gain, typical at 85 C | at least 70 | 72.956 | dB | tt temp=85 | 72.956 | 72.956 | met |
-| 0.8 V differential step to 0.1%, typical at 85 C | at most 20 | 9.5674 | ns | tt temp=85 | 9.5674 | 9.5674 | met on the schematic |
-| Held value against the sampled input, typical at 85 C | at most 0.8 | 0.5436 | mV | tt temp=85 | 0.5436 | 0.5436 | met on the schematic |
-| OTA DC gain, fast at 85 C with vdd 1.08 V | at least 70 | 71.351 | dB | ff_cold temp=85 vdd=1.08 | 71.351 | 71.351 | met |
-| 0.8 V differential step to 0.1%, fast at 85 C with vdd 1.08 V and vddio 3.0 V | at most 20 | 11.492 | ns | ff_cold temp=85 vdd=1.08 vddio=3.0 | 11.492 | 11.492 | met on the schematic |
-| Held value against the sampled input, fast at 85 C with vdd 1.08 V and vddio 3.0 V | at most 0.8 | 0.6262 | mV | ff_cold temp=85 vdd=1.08 vddio=3.0 | 0.6262 | 0.6262 | met on the schematic |
-| Peak output common-mode deviation from vcm during the hold of a 0.8 V step | at most 100 | 58.757 | mV | ff_cold | 22.335 | 58.757 | met on the schematic |
-| Output common-mode error at the end of hold | at most 20 | 9.8575 | mV | ss_cold | 2.6552 | 9.8575 | met on the schematic |
-| Largest loop gain of the first-stage common-mode loop in hold; below 0 dB it cannot oscillate | at most -6 | -18.948 | dB | ff_cold | -20.309 | -18.948 | met on the schematic |
-| Output at the 50% point of phi2 against the previous sample | at most 20 | 13.186 | mV | ff_cold | 9.3897 | 13.186 | met on the schematic |
+| OTA DC gain, typical at 85 C | at least 70 | 72.991 | dB | tt temp=85 | 72.991 | 72.991 | met |
+| 0.8 V differential step to 0.1%, typical at 85 C | at most 20 | 9.5052 | ns | tt temp=85 | 9.5052 | 9.5052 | met on the schematic |
+| Held value against the sampled input, typical at 85 C | at most 0.8 | 0.5708 | mV | tt temp=85 | 0.5708 | 0.5708 | met on the schematic |
+| OTA DC gain, fast at 85 C with vdd 1.08 V | at least 70 | 71.013 | dB | ff_cold temp=85 vdd=1.08 | 71.013 | 71.013 | met |
+| 0.8 V differential step to 0.1%, fast at 85 C with vdd 1.08 V and vddio 3.0 V | at most 20 | 12.515 | ns | ff_cold temp=85 vdd=1.08 vddio=3.0 | 12.515 | 12.515 | met on the schematic |
+| Held value against the sampled input, fast at 85 C with vdd 1.08 V and vddio 3.0 V | at most 0.8 | 0.6648 | mV | ff_cold temp=85 vdd=1.08 vddio=3.0 | 0.6648 | 0.6648 | met on the schematic |
+| Peak output common-mode deviation from vcm during the hold of a 0.8 V step | at most 100 | 65.573 | mV | ff_cold | 30.601 | 65.573 | met on the schematic |
+| Output common-mode error at the end of hold | at most 20 | 8.1067 | mV | ss_cold | 4.0226 | 8.1067 | met on the schematic |
+| Largest loop gain of the first-stage common-mode loop in hold; below 0 dB it cannot oscillate | at most -6 | -10.597 | dB | ff_cold | -10.97 | -10.597 | met on the schematic |
+| Output at the 50% point of phi2 against the previous sample | at most 20 | 15.521 | mV | ff_cold | 12.531 | 15.521 | met on the schematic |
+| Power from vddio while stepping at 20 MS/s, level shifters and hv switch gates | at most 200 | 143.51 | uW | ff_cold | 97.47 | 143.51 | met on the schematic |
+| Model's settling time to 0.1% against the transistors', same corner, within half the specification's margin | at most 5 | 9.013 | % | ss_cold | 1.5774 | 9.013 | missed on the schematic |
+| Differential output per output common mode in hold, 1 MHz; 100 mV gives under 1/8 of a 10-bit step | at most -61 | -87.071 | dB | ss_hot | -88.858 | -87.071 | met on the schematic |
+| Differential output per vdd ripple in hold, 1 MHz; 120 mV gives under 1/8 of a 10-bit step | at most -62 | -74.423 | dB | ss_cold | -75.796 | -74.423 | met on the schematic |
+| Differential output per vddio ripple in hold, 1 MHz; 300 mV gives under 1/8 of a 10-bit step | at most -70 | -134.97 | dB | ff_cold | -136.2 | -134.97 | met on the schematic |
+| Output common-mode error at the operating point of the hold configuration, every mismatch sample, typical | at most 20 | 12.353 | mV | tt sample 8 | 0.44962 | 12.353 | met on the schematic |
+| Input offset at 0 C with the code found at 27 C, every mismatch sample, typical | at least -0.5, at most 0.5 | 0.32851 | mV | tt sample 14 | -0.30353 | 0.32851 | met on the schematic |
+| Input offset at 85 C with the code found at 27 C, every mismatch sample, typical | at least -0.5, at most 0.5 | 0.32196 | mV | tt sample 10 | -0.25928 | 0.32196 | met on the schematic |
+| Change of the trimmed offset when read one period later, every mismatch sample, typical | at least -0.02, at most 0.02 | -0.0044885 | mV | tt sample 5 | -0.0044885 | 0.0040703 | met on the schematic |
 
 The model row compares the real-number model (model/hamsa.sv) with the transistors at each corner. Its parameters, the settling times it compares and the two-pole estimate of design review R2 are in the datasheet, doc/datasheet.rst, which also holds the pins, timing, curves and the trim procedure.
 
@@ -76,12 +85,12 @@ signoff/ota.toml judges the drawn cells alone. Both pass DRC with zero errors an
 
 | Figure | OTA | Bias generator | Limit |
 | --- | --- | --- | --- |
-| LU.b, largest distance from N+ Activ outside NWell to a substrate tie | 6.70 um | 3.15 um | at most 20 um |
+| LU.b, largest distance from N+ Activ outside NWell to a substrate tie | 6.70 um | 4.10 um | at most 20 um |
 | Spaces under the four wide-line rules (Metal1, Metal2 to Metal5, 10 um lines, TopMetal2) | 0 | 0 | 0 |
 | Smallest margin to the Metal1 wide-line space | 0.88 um | 1.18 um | at least 0 |
-| Smallest margin to the Metal2 to Metal5 wide-line space | 0.21 um | 0.22 um | at least 0 |
+| Smallest margin to the Metal2 to Metal5 wide-line space | 0.51 um | 0.22 um | at least 0 |
 
-No row judges the margin to the 10 um rule, which the script gives as 0.55 um in the OTA. In the bias generator it finds no space within 2.6 um of its one such line, and neither cell uses TopMetal2, so those give no margin.
+No row judges the margin to the 10 um rule, which the script gives as 0.15 um in the OTA. In the bias generator it finds no space within 2.6 um of its one such line, and neither cell uses TopMetal2, so those give no margin.
 
 ## Layout
 

@@ -31,3 +31,18 @@ Attempts 1 to 3 predate the repair of design review D1 to D3. Attempts 4 to 7 ar
 
 ## Analysis
 With attempt 6 the hold loop crosses over at 99 MHz at ss_hot and settles there in about 14 ns, so the loop is already close to the narrowest that settling allows with the 10% margin of the plan. Stage 2 alone gives about 115 uV, so the first stage and everything else would have to come to about 120 uV from the present 175 uV, a further cut of half in noise power. The remaining power (about 0.8 mW at tt) cannot buy that by itself: doubling the first stage's current and Cc together halves its noise power but not stage 2's. The row therefore stays in signoff/pending with its best figure, which is the noise bench's worst corner in the run named in the README.
+
+## Out of reach
+The locked limits now mark the row out of reach with the specified topology within 3.5 mW, so it stays in signoff/pending with its best figure. In the CI run of e88d742 (OTA and bias extracted) the noise is 233 to 255 uV over the corners at 85 C, 241 uV at tt. Its breakdown at tt and 85 C, in uV rms differential:
+
+| Source | uV |
+| --- | --- |
+| sampled kT/C (Cs share 0.83 of a 1.20 pF top plate) | 109 |
+| stage 2 (M11 to M14) | 113 |
+| Miller nulling resistors | 101 |
+| hold switches | 42 |
+| load gates | 21 |
+| first stage (followers 92, input quad 75, recycling mirrors 64, cascodes and loads 38, common-mode loops 33, bias and trim 21) | 145 |
+
+The terms outside the first stage come to 193 uV, so even a noiseless first stage would leave the row at its limit. The nulling resistors' share goes as gm11 Rz, and Rz near 1/gm11 (attempt 5) cost the phase margin at ff_cold. Cascode compensation into the folding nodes in place of Rz, probed in the design review of the built macro, raised the hold part to 859 uV, because the folding nodes' noise currents then reach the output through Cc. It was not tried here.
+
