@@ -83,4 +83,9 @@ transient benches (step a point, thd, startup, model) take 13 to 49% longer than
 was not split between the circuit's changes and the machine's load. ``model`` repeats the step bench's
 run at the corner inside its own time.
 
-CI_RUN_PARAGRAPH
+The CI run named in the README (``env -i PATH=... HOME= CI=true bash .ci/run`` on a clean clone of commit
+e88d742, signoff on all 8 cores) took 1828 s: 1580 s for the specification rows of signoff/hamsa.toml,
+198 s for its three faults, about 15 s for signoff/ota.toml, and the rest for the package and venv
+checks, netlisting, drawing and the unit tests. That is within the 40 minutes aimed at. The earlier
+run of commit 0f5bc7d took 1777 s, 1508 s of it for the rows. No estimate was made here of the time on
+a 2-core machine.
