@@ -135,18 +135,15 @@ signoff/hamsa.toml.
 
 The next run, on the repaired design with every block from its schematic (commit 9769486), met every
 row at every crossing. In the run recorded below, with the OTA and the bias generator extracted, every
-row that was measured is met at every crossing. Two step runs, at high_vdd_low_vddio and passives_wcs,
-are entered as run failed. The output common mode ended the hold 0.53 and 0.07 mV from vcm there, and
-signoff takes a figure so far under its 20 mV limit for one printed without its unit's prefix, so it
-left cm_end unmeasured. The step bench now carries ``as_printed = ["cm_end_mv"]``, and the two step runs
-were repeated by hand with ``signoff sim signoff/crossings/crossings.toml step --corner CROSSING --at
-vddio=LEVEL`` on the same design files. cm_end is then measured and met, 0.53 mV at high_vdd_low_vddio
-and 0.073 mV at passives_wcs, and every other row of those runs is met too. The step settles in 8.9 to 11.5 ns (fast_hot_low the slowest) with a held error of
-0.44 to 0.63 mV (fast_hot_low the largest), the OTA's DC gain lies between 71.4 dB (fast_hot_low) and
-78.9 dB, and the hold loop keeps 64.6 to 79.7 degrees at a crossover of 108 to 133 MHz. The output
-common mode peaks 40 to 49 mV from vcm in hold and ends it 0.07 to 16.6 mV off. The distance from the
-previous sample at the start of hold (previous_sample_mv) lies between 8.5 and 13.1 mV, under the design
-review's 20 mV.
+row that was measured is met at every crossing. An earlier run on commit 0f23614 had entered two step
+runs as run failed, because signoff took a cm_end far under its 20 mV limit for one printed without its
+unit's prefix. The step bench now carries ``as_printed = ["cm_end_mv"]``, and in the run below cm_end is
+measured at every crossing. The step settles in 8.4 to 12.5 ns (fast_hot_low the slowest) with a held
+error of 0.45 to 0.66 mV (fast_hot_low the largest), the OTA's DC gain lies between 71.0 dB
+(fast_hot_low) and 79.0 dB, and the hold loop keeps 62.6 to 77.3 degrees at a crossover of 106 to
+131 MHz. The output common mode peaks 41 to 51 mV from vcm in hold and ends it 1.6 to 9.0 mV off. The
+distance from the previous sample at the start of hold (previous_sample_mv) lies between 12.0 and
+14.6 mV, under the design review's 20 mV.
 
 The startup bench is not part of the sweep. Run by hand at fast_hot_low with the OTA and bias extracted, it
 first found the output common mode ending each hold 10 to 16 mV below vcm, outside the startup row's
@@ -161,7 +158,7 @@ scripts/collect.tcl leaves them out, because a crossing is its own corner alone.
 
 .. generated figures begin
 
-The figures below are from one run of ``make crossings`` on 2026-12-25, at commit 0f23614. scripts/collect.tcl writes them into this document from the run's logs, and the next run replaces them.
+The figures below are from one run of ``make crossings`` on 2026-12-25, at commit 2c1aceb. scripts/collect.tcl writes them into this document from the run's logs, and the next run replaces them.
 
 slow_cold_high
 ~~~~~~~~~~~~~~
@@ -171,44 +168,46 @@ Bench          Figure               Value                   Row
 =============  ===================  ======================  ===================================================================
 step           sampled              -0.4..0.4
 step           previous             -0.4..0.4
-step           atstart              -0.41105..0.40461
-step           atend                -0.39957..0.40005
-step           cmatend              0.0058942..0.0087384
+step           atstart              -0.40285..0.41284
+step           atend                -0.39955..0.40005
+step           cmatend              0.0082211..0.0090053
 step           sampled7             0.4
-step           at20                 0.40005
-step           at45                 0.40002
-step           settle_ns            10.626                  met settling, settling_split (at most 20 ns)
-step           hold_error_mv        0.4472                  met sample_hold, sample_hold_split, sample_hold_tt (at most 0.8 mV)
-step           previous_sample_mv   11.05
-step           error_20ns_mv        0.0492
-step           error_45ns_mv        0.0236
-step           slew_ns              5.7663
-step           cm_peak_mv           48.244                  met cm_peak (at most 100 mV)
-step           cm_end_mv            8.7384                  met cm_end (at most 20 mV)
-step           fold_peak_v          0.78016
-ota_ac         op_out_diff_mv       -9.1827e-06
-ota_ac         op_out_cm_mv         21.45
-ota_ac         op_in_cm_mv          3.3454
-ota_ac         dc_gain_db           78.924                  met dc_gain (at least 70 dB)
-ota_ac         unity_hz             2.0407e+08
-ota_ac         gbw_mhz              204.07
-loop           fc                   1.3314e+08..1.3315e+08
-loop           phc                  -100.28..-100.28
-loop           lowgain              76.956..76.956
-loop           phase_margin_deg     79.72                   met phase_margin (at least 55 deg)
-loop           crossover_mhz        133.14
-loop           loop_gain_1k_db      76.956
-loop           op_out_mv            0.17448
-loop           op_top_mv            0.17009
-cm_loop        fc                   1.4958e+07
-cm_loop        phc                  -87.563..-87.563
-cm_loop        lowgain              24.426
-cm_loop        phase_margin_deg     92.437                  met cm_phase_margin (at least 45 deg)
-cm_loop        crossover_mhz        14.958
-cm_loop        loop_gain_1k_db      24.426
-cm_loop        op_out_mv            1.2129
-cm_loop        op_top_mv            3.3294
-cm1_loop       loop_gain_peak_db    -20.307                 met cm1_gain_margin (at most -6 dB)
+step           at20                 0.40004
+step           at45                 0.40006
+step           io_power_avg         0.00014366
+step           settle_ns            10.266                  met settling, settling_split (at most 20 ns)
+step           hold_error_mv        0.4493                  met sample_hold, sample_hold_split, sample_hold_tt (at most 0.8 mV)
+step           previous_sample_mv   12.844                  met previous_sample (at most 20 mV)
+step           error_20ns_mv        0.0415
+step           error_45ns_mv        0.0629
+step           slew_ns              6.3065
+step           cm_peak_mv           49.128                  met cm_peak (at most 100 mV)
+step           cm_end_mv            9.0053                  met cm_end (at most 20 mV)
+step           fold_peak_v          0.77889
+step           vddio_uw             143.66                  met vddio_power (at most 200 uW)
+ota_ac         op_out_diff_mv       -0.00051842
+ota_ac         op_out_cm_mv         20.796
+ota_ac         op_in_cm_mv          3.3453
+ota_ac         dc_gain_db           78.976                  met dc_gain (at least 70 dB)
+ota_ac         unity_hz             1.9831e+08
+ota_ac         gbw_mhz              198.31
+loop           fc                   1.3082e+08..1.3082e+08
+loop           phc                  -102.67..-102.67
+loop           lowgain              76.917
+loop           phase_margin_deg     77.326                  met phase_margin (at least 55 deg)
+loop           crossover_mhz        130.82
+loop           loop_gain_1k_db      76.917
+loop           op_out_mv            0.20443
+loop           op_top_mv            0.19886
+cm_loop        fc                   2.0242e+07
+cm_loop        phc                  -92.911..-92.911
+cm_loop        lowgain              24.148
+cm_loop        phase_margin_deg     87.089                  met cm_phase_margin (at least 45 deg)
+cm_loop        crossover_mhz        20.242
+cm_loop        loop_gain_1k_db      24.148
+cm_loop        op_out_mv            5.2656
+cm_loop        op_top_mv            3.3291
+cm1_loop       loop_gain_peak_db    -10.919                 met cm1_gain_margin (at most -6 dB)
 level_shifter  delay_rise           7.8609e-10
 level_shifter  delay_fall           6.8339e-10
 level_shifter  slew_rise            5.2063e-10
@@ -232,16 +231,16 @@ sampler        ron_flip_0v8_ohm     80.13
 sampler        ron_flip_spread_ohm  8.6134
 sampler        ron_in_n_0v6_ohm     75.308
 sampler        ron_flip_n_0v6_ohm   75.292
-sampler        ron_top_ohm          23.348
-sampler        cp_top_ff            38.42
-trim_dac       lsb_ua               2.5007
-trim_dac       iunit_ua             1.2504
-trim_dac       dnl_max_lsb          0.0018217
-trim_dac       midscale_step_ua     2.5053
-trim_dac       midscale_dnl_lsb     0.0018217
-trim_dac       v_iref               0.69009
-trim_dac       c_foldp_ff           13.201
-trim_dac       c_foldn_ff           13.721
+sampler        ron_top_diff_ohm     13.102
+sampler        cp_top_ff            37.939
+trim_dac       lsb_ua               1.9305
+trim_dac       iunit_ua             0.96526
+trim_dac       dnl_max_lsb          0.0018015
+trim_dac       midscale_step_ua     1.934
+trim_dac       midscale_dnl_lsb     0.0018015
+trim_dac       v_iref               0.36553
+trim_dac       c_foldp_ff           13.288
+trim_dac       c_foldn_ff           13.499
 =============  ===================  ======================  ===================================================================
 
 fast_hot_low
@@ -252,44 +251,46 @@ Bench          Figure               Value                   Row
 =============  ===================  ======================  ===================================================================
 step           sampled              -0.4..0.4
 step           previous             -0.4..0.4
-step           atstart              -0.40852..0.4081
-step           atend                -0.3994..0.3998
-step           cmatend              0.013584..0.016592
+step           atstart              -0.4034..0.41223
+step           atend                -0.39934..0.39983
+step           cmatend              0.00026834..0.0016228
 step           sampled7             0.4
-step           at20                 0.39981
+step           at20                 0.39982
 step           at45                 0.39982
-step           settle_ns            11.492                  met settling, settling_split (at most 20 ns)
-step           hold_error_mv        0.6262                  met sample_hold, sample_hold_split, sample_hold_tt (at most 0.8 mV)
-step           previous_sample_mv   8.5217
-step           error_20ns_mv        0.1892
-step           error_45ns_mv        0.1778
-step           slew_ns              5.1727
-step           cm_peak_mv           48.624                  met cm_peak (at most 100 mV)
-step           cm_end_mv            16.592                  met cm_end (at most 20 mV)
-step           fold_peak_v          0.60389
-ota_ac         op_out_diff_mv       -0.00020566
-ota_ac         op_out_cm_mv         19.731
+step           io_power_avg         9.7174e-05
+step           settle_ns            12.515                  met settling, settling_split (at most 20 ns)
+step           hold_error_mv        0.6648                  met sample_hold, sample_hold_split, sample_hold_tt (at most 0.8 mV)
+step           previous_sample_mv   12.229                  met previous_sample (at most 20 mV)
+step           error_20ns_mv        0.1776
+step           error_45ns_mv        0.1767
+step           slew_ns              5.2549
+step           cm_peak_mv           43.537                  met cm_peak (at most 100 mV)
+step           cm_end_mv            1.6228                  met cm_end (at most 20 mV)
+step           fold_peak_v          0.60226
+step           vddio_uw             97.174                  met vddio_power (at most 200 uW)
+ota_ac         op_out_diff_mv       -5.4344e-05
+ota_ac         op_out_cm_mv         15.463
 ota_ac         op_in_cm_mv          23.148
-ota_ac         dc_gain_db           71.351                  met dc_gain (at least 70 dB)
-ota_ac         unity_hz             1.5745e+08
-ota_ac         gbw_mhz              157.45
-loop           fc                   1.0757e+08..1.0758e+08
-loop           phc                  -115.41..-115.41
-loop           lowgain              68.645..68.645
-loop           phase_margin_deg     64.595                  met phase_margin (at least 55 deg)
-loop           crossover_mhz        107.57
-loop           loop_gain_1k_db      68.645
-loop           op_out_mv            0.30355
-loop           op_top_mv            0.24779
-cm_loop        fc                   1.4476e+07
-cm_loop        phc                  -88.412..-88.412
-cm_loop        lowgain              21.146..21.146
-cm_loop        phase_margin_deg     91.588                  met cm_phase_margin (at least 45 deg)
-cm_loop        crossover_mhz        14.476
-cm_loop        loop_gain_1k_db      21.146
-cm_loop        op_out_mv            9.5793
-cm_loop        op_top_mv            22.392
-cm1_loop       loop_gain_peak_db    -18.76                  met cm1_gain_margin (at most -6 dB)
+ota_ac         dc_gain_db           71.013                  met dc_gain (at least 70 dB)
+ota_ac         unity_hz             1.553e+08
+ota_ac         gbw_mhz              155.3
+loop           fc                   1.0621e+08..1.0621e+08
+loop           phc                  -117.43..-117.43
+loop           lowgain              68.239
+loop           phase_margin_deg     62.572                  met phase_margin (at least 55 deg)
+loop           crossover_mhz        106.21
+loop           loop_gain_1k_db      68.239
+loop           op_out_mv            0.22096
+loop           op_top_mv            0.18316
+cm_loop        fc                   1.9402e+07..1.9402e+07
+cm_loop        phc                  -94.337..-94.337
+cm_loop        lowgain              21.558
+cm_loop        phase_margin_deg     85.663                  met cm_phase_margin (at least 45 deg)
+cm_loop        crossover_mhz        19.402
+cm_loop        loop_gain_1k_db      21.558
+cm_loop        op_out_mv            0.9502
+cm_loop        op_top_mv            22.391
+cm1_loop       loop_gain_peak_db    -10.711                 met cm1_gain_margin (at most -6 dB)
 level_shifter  delay_rise           7.4481e-10
 level_shifter  delay_fall           6.6341e-10
 level_shifter  slew_rise            3.8224e-10
@@ -313,16 +314,16 @@ sampler        ron_flip_0v8_ohm     117.66
 sampler        ron_flip_spread_ohm  20.866
 sampler        ron_in_n_0v6_ohm     105.81
 sampler        ron_flip_n_0v6_ohm   105.76
-sampler        ron_top_ohm          37.203
-sampler        cp_top_ff            36.261
-trim_dac       lsb_ua               2.5046
-trim_dac       iunit_ua             1.2523
-trim_dac       dnl_max_lsb          0.00018358
-trim_dac       midscale_step_ua     2.5049
-trim_dac       midscale_dnl_lsb     0.0001407
-trim_dac       v_iref               0.56902
-trim_dac       c_foldp_ff           12.471
-trim_dac       c_foldn_ff           13.102
+sampler        ron_top_diff_ohm     20.881
+sampler        cp_top_ff            35.852
+trim_dac       lsb_ua               1.0376
+trim_dac       iunit_ua             0.51878
+trim_dac       dnl_max_lsb          0.00011723
+trim_dac       midscale_step_ua     1.0376
+trim_dac       midscale_dnl_lsb     -1.0611e-06
+trim_dac       v_iref               0.45198
+trim_dac       c_foldp_ff           12.445
+trim_dac       c_foldn_ff           12.658
 =============  ===================  ======================  ===================================================================
 
 high_vdd_low_vddio
@@ -333,45 +334,46 @@ Bench          Figure               Value                   Row
 =============  ===================  ======================  ===================================================================
 step           sampled              -0.4..0.4
 step           previous             -0.4..0.4
-step           atstart              -0.41031..0.40589
-step           atend                -0.39952..0.39997
-step           cmatend              0.00015318..0.00052927
+step           atstart              -0.40275..0.41339
+step           atend                -0.39947..0.4
+step           cmatend              0.0065073..0.0066797
 step           sampled7             0.4
-step           at20                 0.39997
-step           at45                 0.39997
-step           settle_ns            8.9797                  met settling, settling_split (at most 20 ns)
-step           hold_error_mv        0.4896                  met sample_hold, sample_hold_split, sample_hold_tt (at most 0.8 mV)
-step           previous_sample_mv   10.311
-step           error_20ns_mv        0.0287
-step           error_45ns_mv        0.0344
-step           slew_ns              4.5597
-step           cm_peak_mv           44.305                  met cm_peak (at most 100 mV)
-step           cm_end_mv            0.52927
-step           fold_peak_v          0.70985
-step                                                        **run failed**: row cm_end: not measured
-ota_ac         op_out_diff_mv       -0.00012908
-ota_ac         op_out_cm_mv         22.502
+step           at20                 0.39999
+step           at45                 0.40001
+step           io_power_avg         9.5142e-05
+step           settle_ns            8.4026                  met settling, settling_split (at most 20 ns)
+step           hold_error_mv        0.5334                  met sample_hold, sample_hold_split, sample_hold_tt (at most 0.8 mV)
+step           previous_sample_mv   13.388                  met previous_sample (at most 20 mV)
+step           error_20ns_mv        0.0052
+step           error_45ns_mv        0.0078
+step           slew_ns              4.6463
+step           cm_peak_mv           41.398                  met cm_peak (at most 100 mV)
+step           cm_end_mv            6.6797                  met cm_end (at most 20 mV)
+step           fold_peak_v          0.70941
+step           vddio_uw             95.142                  met vddio_power (at most 200 uW)
+ota_ac         op_out_diff_mv       8.4401e-05
+ota_ac         op_out_cm_mv         20.795
 ota_ac         op_in_cm_mv          8.3565
-ota_ac         dc_gain_db           76.458                  met dc_gain (at least 70 dB)
-ota_ac         unity_hz             1.9125e+08
-ota_ac         gbw_mhz              191.25
-loop           fc                   1.2758e+08..1.2758e+08
-loop           phc                  -107.02..-107.02
-loop           lowgain              74.319..74.319
-loop           phase_margin_deg     72.979                  met phase_margin (at least 55 deg)
-loop           crossover_mhz        127.58
-loop           loop_gain_1k_db      74.319
-loop           op_out_mv            0.21486
-loop           op_top_mv            0.20083
-cm_loop        fc                   1.616e+07
-cm_loop        phc                  -87.883..-87.883
-cm_loop        lowgain              23.192
-cm_loop        phase_margin_deg     92.117                  met cm_phase_margin (at least 45 deg)
-cm_loop        crossover_mhz        16.16
-cm_loop        loop_gain_1k_db      23.192
-cm_loop        op_out_mv            0.39605
-cm_loop        op_top_mv            8.1945
-cm1_loop       loop_gain_peak_db    -19.403                 met cm1_gain_margin (at most -6 dB)
+ota_ac         dc_gain_db           76.641                  met dc_gain (at least 70 dB)
+ota_ac         unity_hz             1.8752e+08
+ota_ac         gbw_mhz              187.52
+loop           fc                   1.2576e+08..1.2576e+08
+loop           phc                  -109.4..-109.4
+loop           lowgain              74.413..74.413
+loop           phase_margin_deg     70.599                  met phase_margin (at least 55 deg)
+loop           crossover_mhz        125.76
+loop           loop_gain_1k_db      74.413
+loop           op_out_mv            0.21872
+loop           op_top_mv            0.20495
+cm_loop        fc                   2.1029e+07..2.1029e+07
+cm_loop        phc                  -94.022..-94.022
+cm_loop        lowgain              23.142..23.142
+cm_loop        phase_margin_deg     85.978                  met cm_phase_margin (at least 45 deg)
+cm_loop        crossover_mhz        21.029
+cm_loop        loop_gain_1k_db      23.142
+cm_loop        op_out_mv            4.7455
+cm_loop        op_top_mv            8.1948
+cm1_loop       loop_gain_peak_db    -10.726                 met cm1_gain_margin (at most -6 dB)
 level_shifter  delay_rise           7.5864e-10
 level_shifter  delay_fall           6.2004e-10
 level_shifter  slew_rise            4.4852e-10
@@ -395,16 +397,16 @@ sampler        ron_flip_0v8_ohm     103.18
 sampler        ron_flip_spread_ohm  18.332
 sampler        ron_in_n_0v6_ohm     92.641
 sampler        ron_flip_n_0v6_ohm   92.599
-sampler        ron_top_ohm          21.956
-sampler        cp_top_ff            37.402
-trim_dac       lsb_ua               2.508
-trim_dac       iunit_ua             1.254
-trim_dac       dnl_max_lsb          0.0011209
-trim_dac       midscale_step_ua     2.5108
-trim_dac       midscale_dnl_lsb     0.0011209
-trim_dac       v_iref               0.74237
-trim_dac       c_foldp_ff           12.643
-trim_dac       c_foldn_ff           13.221
+sampler        ron_top_diff_ohm     12.358
+sampler        cp_top_ff            36.962
+trim_dac       lsb_ua               1.5309
+trim_dac       iunit_ua             0.76546
+trim_dac       dnl_max_lsb          0.0010886
+trim_dac       midscale_step_ua     1.5326
+trim_dac       midscale_dnl_lsb     0.0010886
+trim_dac       v_iref               0.51544
+trim_dac       c_foldp_ff           12.681
+trim_dac       c_foldn_ff           12.917
 =============  ===================  ======================  ===================================================================
 
 passives_wcs
@@ -415,45 +417,46 @@ Bench          Figure               Value                   Row
 =============  ===================  ======================  ===================================================================
 step           sampled              -0.4..0.4
 step           previous             -0.4..0.4
-step           atstart              -0.40899..0.40521
-step           atend                -0.39949..0.39999
-step           cmatend              2.1217e-05..7.3247e-05
+step           atstart              -0.40188..0.412
+step           atend                -0.39945..0.40001
+step           cmatend              0.0039497..0.003992
 step           sampled7             0.4
 step           at20                 0.4
-step           at45                 0.39998
-step           settle_ns            9.0155                  met settling, settling_split (at most 20 ns)
-step           hold_error_mv        0.5145                  met sample_hold, sample_hold_split, sample_hold_tt (at most 0.8 mV)
-step           previous_sample_mv   8.99
-step           error_20ns_mv        0.0028
-step           error_45ns_mv        0.0242
-step           slew_ns              5.0955
-step           cm_peak_mv           40.307                  met cm_peak (at most 100 mV)
-step           cm_end_mv            0.073247
-step           fold_peak_v          0.70327
-step                                                        **run failed**: row cm_end: not measured
-ota_ac         op_out_diff_mv       -0.00031598
-ota_ac         op_out_cm_mv         21.264
+step           at45                 0.40002
+step           io_power_avg         0.00012207
+step           settle_ns            9.3718                  met settling, settling_split (at most 20 ns)
+step           hold_error_mv        0.5511                  met sample_hold, sample_hold_split, sample_hold_tt (at most 0.8 mV)
+step           previous_sample_mv   11.997                  met previous_sample (at most 20 mV)
+step           error_20ns_mv        0.0014
+step           error_45ns_mv        0.0208
+step           slew_ns              5.1754
+step           cm_peak_mv           42.81                   met cm_peak (at most 100 mV)
+step           cm_end_mv            3.992                   met cm_end (at most 20 mV)
+step           fold_peak_v          0.70221
+step           vddio_uw             122.07                  met vddio_power (at most 200 uW)
+ota_ac         op_out_diff_mv       1.1722e-05
+ota_ac         op_out_cm_mv         18.602
 ota_ac         op_in_cm_mv          8.439
-ota_ac         dc_gain_db           75.976                  met dc_gain (at least 70 dB)
-ota_ac         unity_hz             1.7764e+08
-ota_ac         gbw_mhz              177.64
-loop           fc                   1.1816e+08..1.1816e+08
-loop           phc                  -102.25..-102.25
-loop           lowgain              73.825..73.826
-loop           phase_margin_deg     77.748                  met phase_margin (at least 55 deg)
-loop           crossover_mhz        118.16
-loop           loop_gain_1k_db      73.825
-loop           op_out_mv            0.21594
-loop           op_top_mv            0.20181
-cm_loop        fc                   1.3225e+07
-cm_loop        phc                  -87.113..-87.113
-cm_loop        lowgain              22.642
-cm_loop        phase_margin_deg     92.887                  met cm_phase_margin (at least 45 deg)
-cm_loop        crossover_mhz        13.225
-cm_loop        loop_gain_1k_db      22.642
-cm_loop        op_out_mv            3.2227
-cm_loop        op_top_mv            8.3693
-cm1_loop       loop_gain_peak_db    -19.707                 met cm1_gain_margin (at most -6 dB)
+ota_ac         dc_gain_db           75.977                  met dc_gain (at least 70 dB)
+ota_ac         unity_hz             1.736e+08
+ota_ac         gbw_mhz              173.6
+loop           fc                   1.1631e+08..1.1632e+08
+loop           phc                  -104.52..-104.52
+loop           lowgain              73.741
+loop           phase_margin_deg     75.475                  met phase_margin (at least 55 deg)
+loop           crossover_mhz        116.31
+loop           loop_gain_1k_db      73.741
+loop           op_out_mv            0.23794
+loop           op_top_mv            0.22301
+cm_loop        fc                   1.8363e+07
+cm_loop        phc                  -92.398..-92.398
+cm_loop        lowgain              22.783
+cm_loop        phase_margin_deg     87.602                  met cm_phase_margin (at least 45 deg)
+cm_loop        crossover_mhz        18.363
+cm_loop        loop_gain_1k_db      22.783
+cm_loop        op_out_mv            1.1252
+cm_loop        op_top_mv            8.3689
+cm1_loop       loop_gain_peak_db    -10.736                 met cm1_gain_margin (at most -6 dB)
 level_shifter  delay_rise           7.5076e-10
 level_shifter  delay_fall           6.7197e-10
 level_shifter  slew_rise            4.5198e-10
@@ -477,16 +480,16 @@ sampler        ron_flip_0v8_ohm     90.954
 sampler        ron_flip_spread_ohm  12.539
 sampler        ron_in_n_0v6_ohm     83.895
 sampler        ron_flip_n_0v6_ohm   83.869
-sampler        ron_top_ohm          29.104
-sampler        cp_top_ff            38.293
-trim_dac       lsb_ua               2.5016
-trim_dac       iunit_ua             1.2508
-trim_dac       dnl_max_lsb          0.0013636
-trim_dac       midscale_step_ua     2.505
-trim_dac       midscale_dnl_lsb     0.0013636
-trim_dac       v_iref               0.62237
-trim_dac       c_foldp_ff           13.272
-trim_dac       c_foldn_ff           13.837
+sampler        ron_top_diff_ohm     16.319
+sampler        cp_top_ff            37.853
+trim_dac       lsb_ua               1.7571
+trim_dac       iunit_ua             0.87853
+trim_dac       dnl_max_lsb          0.0012597
+trim_dac       midscale_step_ua     1.7593
+trim_dac       midscale_dnl_lsb     0.0012597
+trim_dac       v_iref               0.32364
+trim_dac       c_foldp_ff           13.338
+trim_dac       c_foldn_ff           13.567
 =============  ===================  ======================  ===================================================================
 
 passives_bcs
@@ -497,44 +500,46 @@ Bench          Figure               Value                   Row
 =============  ===================  ======================  ===================================================================
 step           sampled              -0.4..0.4
 step           previous             -0.4..0.4
-step           atstart              -0.41314..0.4072
-step           atend                -0.39956..0.39995
-step           cmatend              0.0049265..0.0051169
+step           atstart              -0.40546..0.41465
+step           atend                -0.39953..0.39997
+step           cmatend              0.0049106..0.0051703
 step           sampled7             0.4
-step           at20                 0.39996
-step           at45                 0.39994
-step           settle_ns            8.8993                  met settling, settling_split (at most 20 ns)
-step           hold_error_mv        0.4389                  met sample_hold, sample_hold_split, sample_hold_tt (at most 0.8 mV)
-step           previous_sample_mv   13.145
-step           error_20ns_mv        0.0438
-step           error_45ns_mv        0.0593
-step           slew_ns              6.2007
-step           cm_peak_mv           39.726                  met cm_peak (at most 100 mV)
-step           cm_end_mv            5.1169                  met cm_end (at most 20 mV)
-step           fold_peak_v          0.69697
-ota_ac         op_out_diff_mv       -3.3648e-05
-ota_ac         op_out_cm_mv         19.232
+step           at20                 0.39997
+step           at45                 0.39998
+step           io_power_avg         0.00011536
+step           settle_ns            10.62                   met settling, settling_split (at most 20 ns)
+step           hold_error_mv        0.4712                  met sample_hold, sample_hold_split, sample_hold_tt (at most 0.8 mV)
+step           previous_sample_mv   14.649                  met previous_sample (at most 20 mV)
+step           error_20ns_mv        0.0332
+step           error_45ns_mv        0.0223
+step           slew_ns              6.5594
+step           cm_peak_mv           50.622                  met cm_peak (at most 100 mV)
+step           cm_end_mv            5.1703                  met cm_end (at most 20 mV)
+step           fold_peak_v          0.69423
+step           vddio_uw             115.36                  met vddio_power (at most 200 uW)
+ota_ac         op_out_diff_mv       -3.8327e-05
+ota_ac         op_out_cm_mv         17.25
 ota_ac         op_in_cm_mv          7.8815
-ota_ac         dc_gain_db           76.115                  met dc_gain (at least 70 dB)
-ota_ac         unity_hz             1.9022e+08
-ota_ac         gbw_mhz              190.22
-loop           fc                   1.2771e+08..1.2771e+08
-loop           phc                  -113.31..-113.31
-loop           lowgain              74.037..74.037
-loop           phase_margin_deg     66.691                  met phase_margin (at least 55 deg)
-loop           crossover_mhz        127.71
-loop           loop_gain_1k_db      74.037
-loop           op_out_mv            0.21347
-loop           op_top_mv            0.20086
-cm_loop        fc                   1.5919e+07
-cm_loop        phc                  -88.527..-88.527
-cm_loop        lowgain              22.538
-cm_loop        phase_margin_deg     91.473                  met cm_phase_margin (at least 45 deg)
-cm_loop        crossover_mhz        15.919
-cm_loop        loop_gain_1k_db      22.538
-cm_loop        op_out_mv            5.6558
-cm_loop        op_top_mv            7.7792
-cm1_loop       loop_gain_peak_db    -19.138                 met cm1_gain_margin (at most -6 dB)
+ota_ac         dc_gain_db           76.109                  met dc_gain (at least 70 dB)
+ota_ac         unity_hz             1.8615e+08
+ota_ac         gbw_mhz              186.15
+loop           fc                   1.2553e+08..1.2554e+08
+loop           phc                  -115.64..-115.64
+loop           lowgain              73.973
+loop           phase_margin_deg     64.359                  met phase_margin (at least 55 deg)
+loop           crossover_mhz        125.53
+loop           loop_gain_1k_db      73.973
+loop           op_out_mv            0.17761
+loop           op_top_mv            0.1657
+cm_loop        fc                   2.24e+07..2.24e+07
+cm_loop        phc                  -95.109..-95.109
+cm_loop        lowgain              22.808
+cm_loop        phase_margin_deg     84.891                  met cm_phase_margin (at least 45 deg)
+cm_loop        crossover_mhz        22.4
+cm_loop        loop_gain_1k_db      22.808
+cm_loop        op_out_mv            4.2653
+cm_loop        op_top_mv            7.779
+cm1_loop       loop_gain_peak_db    -10.807                 met cm1_gain_margin (at most -6 dB)
 level_shifter  delay_rise           6.9659e-10
 level_shifter  delay_fall           6.2347e-10
 level_shifter  slew_rise            3.7615e-10
@@ -558,16 +563,16 @@ sampler        ron_flip_0v8_ohm     90.954
 sampler        ron_flip_spread_ohm  12.539
 sampler        ron_in_n_0v6_ohm     83.895
 sampler        ron_flip_n_0v6_ohm   83.869
-sampler        ron_top_ohm          29.104
-sampler        cp_top_ff            36.232
-trim_dac       lsb_ua               2.5016
-trim_dac       iunit_ua             1.2508
-trim_dac       dnl_max_lsb          0.0013636
-trim_dac       midscale_step_ua     2.505
-trim_dac       midscale_dnl_lsb     0.0013636
-trim_dac       v_iref               0.62237
-trim_dac       c_foldp_ff           12.141
-trim_dac       c_foldn_ff           12.761
+sampler        ron_top_diff_ohm     16.319
+sampler        cp_top_ff            35.792
+trim_dac       lsb_ua               1.2223
+trim_dac       iunit_ua             0.61114
+trim_dac       dnl_max_lsb          0.0012896
+trim_dac       midscale_step_ua     1.2239
+trim_dac       midscale_dnl_lsb     0.0012896
+trim_dac       v_iref               0.46743
+trim_dac       c_foldp_ff           12.132
+trim_dac       c_foldn_ff           12.384
 =============  ===================  ======================  ===================================================================
 
 .. generated figures end
