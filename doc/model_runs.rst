@@ -22,8 +22,9 @@ trim bench. The table must hold every code exactly once for every sample and end
 otherwise the script fails.
 
 The offsets are drawn from a normal distribution with a fixed seed. The default spread is the untrimmed
-one of the 50 samples recorded on the Mismatch page: a sigma of 1.89 mV and a mean of 0.20065 mV,
-midway between its three-sigma bounds of -5.4826 and 5.8839 mV. A sample that ends above the
+one of the earlier 50-sample record on the Mismatch page (commit 9769486): a sigma of 1.89 mV and a
+mean of 0.20065 mV, midway between its three-sigma bounds of -5.4826 and 5.8839 mV. It is wider than
+that of the present record (1.64 mV), so the run below trims a harder spread than the design shows. A sample that ends above the
 specification's 0.5 mV after trim is counted and listed, and marked **missed**. It does not fail the
 target.
 
@@ -97,21 +98,21 @@ DAC without DNL.
 
 .. generated figures begin
 
-The figures below are from one run of ``make model-runs`` on 2026-12-25, at commit adc84b4. scripts/model_runs.tcl writes them into this document from the run's tables, and the next run replaces them.
+The figures below are from one run of ``make model-runs`` on 2026-12-25, at commit d300a67. scripts/model_runs.tcl writes them into this document from the run's tables, and the next run replaces them.
 
 The model parameters are those printed by the model bench at the typical corner (tt) on 2026-12-25.
 
 ==================  ========
 Parameter           Value
 ==================  ========
-crossover_mhz       122.31
-phase_margin_deg    72.3256
-slew_rise_v_per_us  227.131
-slew_fall_v_per_us  208.967
-gain                0.999504
-offset_mv           0.3165
-trim_step_mv        0.513
-delay_ns            0.712119
+crossover_mhz       120.232
+phase_margin_deg    70.0454
+slew_rise_v_per_us  224.957
+slew_fall_v_per_us  206.36
+gain                0.999506
+offset_mv           0.2525
+trim_step_mv        0.505
+delay_ns            0.71238
 ==================  ========
 
 Trim search
@@ -125,7 +126,7 @@ Figure                                  Value                   Specification
 Samples (seed 1)                        1000
 Offset before trim, mean of the draws   0.08207 mV
 Offset before trim, sigma of the draws  1.837 mV
-Offset after trim, largest              0.2557 mV (sample 517)  met (at most 0.5 mV)
+Offset after trim, largest              0.2523 mV (sample 338)  met (at most 0.5 mV)
 Samples above 0.5 mV after trim         0                       met
 Samples ending at code 0 or 31          0
 Codes used                              5 to 27
@@ -139,8 +140,8 @@ Both tones are 0.8 Vpp differential, coherently sampled in 4096 samples at 20 MS
 ======  =========  ==============  =========  ===========  ==========
 Cycles  Tone, MHz  Fundamental, V  THD, dBc   Second, dBc  Third, dBc
 ======  =========  ==============  =========  ===========  ==========
-191     0.9326     0.399802        -262.3458  -274.1126    -282.4448
-1931    9.4287     0.399802        -196.6945  -203.8700    -202.2339
+191     0.9326     0.399802        -253.0788  -262.8887    -262.9142
+1931    9.4287     0.399802        -162.6726  -177.6913    -162.8381
 ======  =========  ==============  =========  ===========  ==========
 
 .. generated figures end
