@@ -273,6 +273,9 @@ def main(argv=None):
             result = search(session_offset(session, options))
             drift = read_drift(session, options, result.code)
 
+        if not math.isfinite(drift):
+            raise TrimError(f"read_drift_mv is {drift}")
+
         # the code found at the header's temperature, held cold and hot
         extra = [("read_drift_mv", drift)]
         for name, temperature in (("offset_cold_mv", options.cold), ("offset_hot_mv", options.hot)):
@@ -280,8 +283,6 @@ def main(argv=None):
             if not math.isfinite(value):
                 raise TrimError(f"{name} is {value}")
             extra.append((name, value))
-        if not math.isfinite(drift):
-            raise TrimError(f"read_drift_mv is {drift}")
     except (TrimError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
