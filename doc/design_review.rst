@@ -263,8 +263,8 @@ failing cases come from that review's runs on commit 157cd91.
      - serious
      - The unit current is the difference current of a PMOS replica of the input devices (0.4 um length,
        2.5 uA/um) driven by a 56 mV gate difference, two thirds of it across rhigh, so the step follows the
-       input stage's gm: 0.500, 0.501 and 0.499 mV at 0, 27 and 85 C on the nominal die
-       (doc/notes/trim-temperature.md). The step now moves with the core supply, 0.47 to 0.53 mV from
+       input stage's gm: 0.500, 0.501 and 0.499 mV at 0, 27 and 85 C on the nominal die (probe decks on
+       commit 94dd584, doc/notes/trim-temperature.md). The step now moves with the core supply, 0.47 to 0.53 mV from
        1.08 to 1.32 V, which is listed in signoff/pending.
      - ``trim`` holds the code found at 27 C on the same die at 0 and 85 C (signoff's header for the sample
        with only ``.temp`` changed). Rows offset_trimmed_cold and offset_trimmed_hot, at most 0.5 mV in
@@ -277,7 +277,7 @@ failing cases come from that review's runs on commit 157cd91.
      - The first stage senses its common mode with a tail-coupled quad in weak inversion (Ms 18u/0.5u,
        Mr 6u/0.5u, 55 uA tail) and a 1:3 reference mirror, which keeps the first-stage loop about 10.6 dB
        below unity. The vbcm replica is 9.6u/0.13u at 80 uA. The spread is 6.3 mV rms at tt by the kit's
-       mismatch parameters (doc/notes/common-mode-mismatch.md). This also closes F1.
+       mismatch parameters (sensitivity sweep on commit ab287f6, doc/notes/common-mode-mismatch.md). This also closes F1.
      - Row cm_error_mismatch: ``cm_error`` prints the output common-mode error at the operating point of
        the hold configuration, at most 20 mV for each of 20 samples at tt. Rows cm1_gain_margin, cm_end
        and startup at every corner; startup at the fast_hot_low crossing by hand (0.098 us).
@@ -289,7 +289,7 @@ failing cases come from that review's runs on commit 157cd91.
      - serious
      - Mirrored nets are drawn as mirror images, and pairs that cannot be get the same neighbours: the quad
        lanes run to both ends, the second quad row holds the partner units, risers sit at the outer ends,
-       and crossing tracks run between supply tracks. Every pair of the extracted OTA agrees within 0.3 fF.
+       and crossing tracks run between supply tracks. Every pair of the extracted OTA agrees within 0.3 fF (``signoff extract`` on commit 903274a).
        The top-plate short has five fingers (doc/notes/input-asymmetry.md).
      - Rows cm_to_diff (at most -61 dB), vdd_rejection (at most -62 dB) and vddio_rejection (at most
        -70 dB) of ``rejection`` at every corner, derived below.
@@ -298,7 +298,7 @@ failing cases come from that review's runs on commit 157cd91.
        the output common mode still 12.4 mV off. The nominal die read 0.309 mV there and 0.216 mV settled.
      - serious
      - cmfb starts at vbcm through the step bench's start-up fixture. The nominal die reads 0.215 mV, and
-       0.212 mV one period later (doc/notes/trim-bench-start.md).
+       0.212 mV one period later (commit 92f73ee) (doc/notes/trim-bench-start.md).
      - ``trim`` runs the found code one period longer and prints ``read_drift_mv``. Row trim_read_drift, at
        most 0.02 mV in magnitude for every sample.
    * - G5
