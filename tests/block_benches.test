@@ -167,6 +167,7 @@ test block-3.1 {rising edge later and slower, more current while high} -body {
         delay_rise 0.4e-9 2e-12
         delay_rise_ns 0.4 0.002
         delay_fall_ns 0.25 0.002
+        delay_max_ns 0.4 0.002
         slew_rise_ns 0.08 0.002
         slew_fall_ns 0.04 0.002
         idle_high -12e-6 1e-8
@@ -182,6 +183,7 @@ test block-3.2 {falling edge later and slower, more current while low} -body {
         delay_fall 0.45e-9 2e-12
         delay_rise_ns 0.25 0.002
         delay_fall_ns 0.45 0.002
+        delay_max_ns 0.45 0.002
         slew_rise_ns 0.04 0.002
         slew_fall_ns 0.08 0.002
         idle_high -3e-6 1e-8

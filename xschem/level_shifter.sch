@@ -70,22 +70,3 @@ C {lab_pin.sym} 980 0 0 0 {name=l39 lab=out_b}
 C {lab_pin.sym} 1020 0 0 0 {name=l40 lab=vss}
 T {driver for 0.3 pF of switch gates
 10-90% under 0.7 ns at ss_hot} 950 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=l41 lab=in}
-C {lab_pin.sym} 0 330 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 270 0 0 {name=l43 lab=inb}
-C {lab_pin.sym} 200 330 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=C3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 400 270 0 0 {name=l45 lab=latch}
-C {lab_pin.sym} 400 330 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 600 270 0 0 {name=l47 lab=latch_b}
-C {lab_pin.sym} 600 330 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 270 0 0 {name=l49 lab=out_b}
-C {lab_pin.sym} 800 330 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 270 0 0 {name=l51 lab=out}
-C {lab_pin.sym} 1000 330 0 0 {name=l52 lab=vss}
-T {local wiring} -100 380 0 0 0.2 0.2 {}

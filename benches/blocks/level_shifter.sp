@@ -32,6 +32,7 @@ xload out 0 cparasitic C=0.3p
 .meas tran slew_fall trig v(out) val={0.9*vddio} fall=1 targ v(out) val={0.1*vddio} fall=1
 .meas tran delay_rise_ns param='delay_rise*1e9'
 .meas tran delay_fall_ns param='delay_fall*1e9'
+.meas tran delay_max_ns param='max(delay_rise_ns, delay_fall_ns)'
 .meas tran slew_rise_ns param='slew_rise*1e9'
 .meas tran slew_fall_ns param='slew_fall*1e9'
 
