@@ -138,6 +138,7 @@ test block-2.1 {worst step at the mid-scale carry} -body {
         lsb_ua 2.516129 1e-4
         iunit_ua 1.258065 1e-4
         dnl_max_lsb 0.192308 1e-4
+        step_error_max_mv 0.096154 1e-4
         midscale_step_ua 3.0 1e-4
         midscale_dnl_lsb 0.192308 1e-4
         v_iref 1.06 1e-4
@@ -152,6 +153,7 @@ test block-2.2 {worst step at the 7 to 8 carry and negative} -body {
         lsb_ua 2.435484 1e-4
         iunit_ua 1.217742 1e-4
         dnl_max_lsb 0.384106 1e-4
+        step_error_max_mv 0.192053 1e-4
         midscale_step_ua 2.5 1e-4
         midscale_dnl_lsb 0.026490 1e-4
         v_iref 1.088 1e-4

@@ -162,18 +162,19 @@ C {sg13g2_pr/rhigh.sym} -1100 -700 0 0 {name=Rtail w=1e-6 l=7.4e-6 model=rhigh b
 C {lab_pin.sym} -1100 -730 0 0 {name=lr11 lab=vdd}
 C {lab_pin.sym} -1100 -670 0 0 {name=lr12 lab=rs}
 T {20 uA tail; wide against rhigh mismatch} -1080 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -450 0 0 {name=MRA l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 -450 0 0 {name=MRA l=0.4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1120 -450 0 0 {name=lr13 lab=iref}
 C {lab_pin.sym} -1080 -480 0 0 {name=lr14 lab=rs}
 C {lab_pin.sym} -1080 -450 0 0 {name=lr15 lab=vdd}
 C {lab_pin.sym} -1080 -420 0 0 {name=lr16 lab=na}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -450 0 0 {name=MRB l=0.4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -450 0 0 {name=MRB l=0.4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -820 -450 0 0 {name=lr17 lab=ga}
 C {lab_pin.sym} -780 -480 0 0 {name=lr18 lab=rs}
 C {lab_pin.sym} -780 -450 0 0 {name=lr19 lab=vdd}
 C {lab_pin.sym} -780 -420 0 0 {name=lr20 lab=nb}
 T {replica of the input quad: l 0.4u, 2.5 uA/um and body at vdd, so its gm follows} -1060 -530 0 0 0.2 0.2 {}
 T {the input stage's over temperature and process} -1060 -510 0 0 0.2 0.2 {}
+T {two 2u fingers each, drawn A B B A so the pair shares its centroid} -1060 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -150 0 0 {name=MN1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1120 -150 0 0 {name=lr21 lab=na}
 C {lab_pin.sym} -1080 -180 0 0 {name=lr22 lab=na}
@@ -206,60 +207,10 @@ C {lab_pin.sym} -180 70 0 0 {name=lr42 lab=vdd}
 C {lab_pin.sym} -180 100 0 0 {name=lr43 lab=vdd}
 C {lab_pin.sym} -180 130 0 0 {name=lr44 lab=u}
 T {unit density, so p sits at the level of u} -460 40 0 0 0.2 0.2 {}
+T {drawn as eight units each in the unit array, common centroid with the bits} -460 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 100 0 0 {name=MDU[7:0] l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -820 100 0 0 {name=lr45 lab=u}
 C {lab_pin.sym} -780 70 0 0 {name=lr46 lab=vdd}
 C {lab_pin.sym} -780 100 0 0 {name=lr47 lab=vdd}
 C {lab_pin.sym} -780 130 0 0 {name=lr48 lab=u}
 T {eight units carry the MRA current less the MRB current, so Iu is an eighth of it, 0.75 uA at 27 C} -760 180 0 0 0.2 0.2 {}
-T {wire loads} -100 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=l95 lab=foldp}
-C {lab_pin.sym} 0 1030 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1000 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 970 0 0 {name=l97 lab=foldn}
-C {lab_pin.sym} 200 1030 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 970 0 0 {name=l99 lab=iref}
-C {lab_pin.sym} 400 1030 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 970 0 0 {name=l101 lab=s0}
-C {lab_pin.sym} 600 1030 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1000 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 970 0 0 {name=l103 lab=s1}
-C {lab_pin.sym} 800 1030 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1000 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1000 970 0 0 {name=l105 lab=s2}
-C {lab_pin.sym} 1000 1030 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1000 0 0 {name=C7 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1200 970 0 0 {name=l107 lab=s3}
-C {lab_pin.sym} 1200 1030 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 1000 0 0 {name=C8 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1400 970 0 0 {name=l109 lab=s4}
-C {lab_pin.sym} 1400 1030 0 0 {name=l110 lab=vss}
-T {iref comes across from the bias generator} 380 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1000 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 970 0 0 {name=lr49 lab=u}
-C {lab_pin.sym} 1600 1030 0 0 {name=lr50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 1000 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1800 970 0 0 {name=lr51 lab=rs}
-C {lab_pin.sym} 1800 1030 0 0 {name=lr52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 1000 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2000 970 0 0 {name=lr53 lab=na}
-C {lab_pin.sym} 2000 1030 0 0 {name=lr54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 1000 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2200 970 0 0 {name=lr55 lab=nb}
-C {lab_pin.sym} 2200 1030 0 0 {name=lr56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 1000 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2400 970 0 0 {name=lr57 lab=p}
-C {lab_pin.sym} 2400 1030 0 0 {name=lr58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 1000 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2600 970 0 0 {name=lr59 lab=st}
-C {lab_pin.sym} 2600 1030 0 0 {name=lr60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 1000 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2800 970 0 0 {name=lr61 lab=ga}
-C {lab_pin.sym} 2800 1030 0 0 {name=lr62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3000 1000 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3000 970 0 0 {name=lr63 lab=dm}
-C {lab_pin.sym} 3000 1030 0 0 {name=lr64 lab=vss}
-T {u runs past all 39 units} 1580 1060 0 0 0.2 0.2 {}

@@ -44,6 +44,8 @@ while k < 31
   let k = k + 1
 end
 let dnl_max_lsb = vecmax(abs(dnl_lsb))
+* a step is 0.5 mV at the macro's input
+let step_error_max_mv = 0.5 * dnl_max_lsb
 let midscale_step_ua = idiff_ua[16] - idiff_ua[15]
 let midscale_dnl_lsb = dnl_lsb[15]
 let iunit_ua = lsb_ua / 2
@@ -51,6 +53,7 @@ let v_iref = v(iref)[0]
 echo "lsb_ua = $&lsb_ua"
 echo "iunit_ua = $&iunit_ua"
 echo "dnl_max_lsb = $&dnl_max_lsb"
+echo "step_error_max_mv = $&step_error_max_mv"
 echo "midscale_step_ua = $&midscale_step_ua"
 echo "midscale_dnl_lsb = $&midscale_dnl_lsb"
 echo "v_iref = $&v_iref"
