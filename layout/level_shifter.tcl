@@ -118,6 +118,19 @@ proc tap {type x1 x2 yc} {
     late $cont [expr {$x1 + 0.1}] [expr {$yc - 0.15}] [expr {$x2 - 0.1}] [expr {$yc + 0.15}]
 }
 
+# each device's centre against the mirror image of its partner's
+proc offset {group axis pairs} {
+    set worst 0.0
+    foreach {left right} $pairs {
+        lassign [instance list abutment $left] x1 y1 x2 y2
+        lassign [instance list abutment $right] x3 y3 x4 y4
+        set dx [expr {($x1 + $x2 + $x3 + $x4) / 2.0 - 2.0 * $axis}]
+        set dy [expr {($y1 + $y2 - $y3 - $y4) / 2.0}]
+        set worst [expr {max($worst, hypot($dx, $dy))}]
+    }
+    puts [format "%s centroid offset = %.3f um over %d pairs" $group $worst [expr {[llength $pairs] / 2}]]
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -244,6 +257,8 @@ proc draw {} {
     foreach item $::late {
         rect {*}$item
     }
+
+    offset "level_shifter latch" $axis {m3 m4 m5 m6}
 
     select top cell
     lassign [box values] x1 y1 x2 y2

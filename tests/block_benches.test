@@ -21,6 +21,7 @@ set env(PDK) ihp-sg13g2
 # 100 ps ramps and its stand-in's edges are exactly known
 set kit_edits {
     sampler {}
+    cmfb {}
     trim_dac {}
     level_shifter {
         ".include sg13g2_stdcell.spice" ""
@@ -195,6 +196,23 @@ test block-3.2 {falling edge later and slower, more current while low} -body {
     }]
 } -result {0 {}}
 
+# cmfb
+test block-5.1 {cmfb node above vbcm in hold} -body {
+    lassign [run_bench cmfb stand_in_cmfb.sp] status output
+    list $status [misses $output {
+        injection_mv 5.0 1e-3
+        injection_earlier_mv 5.0 1e-3
+    }]
+} -result {0 {}}
+
+test block-5.2 {cmfb node below vbcm in hold} -body {
+    lassign [run_bench cmfb stand_in_cmfb_low.sp] status output
+    list $status [misses $output {
+        injection_mv -5.0 1e-3
+        injection_earlier_mv -5.0 1e-3
+    }]
+} -result {0 {}}
+
 # runs that must fail
 test block-4.1 {trim DAC include replaced by nothing} -body {
     lassign [run_bench trim_dac ""] status output
@@ -219,6 +237,11 @@ test block-4.4 {kit models looked for under nokit} -body {
 test block-4.5 {a bench line that is not there} -body {
     bench_text sampler {".include build/xschem/nothing.spice" ""}
 } -returnCodes error -result {sampler.sp has no line '.include build/xschem/nothing.spice'}
+
+test block-4.6 {cmfb stand-in without the cmfb node} -body {
+    lassign [run_bench cmfb stand_in_cmfb_no_output.sp] status output
+    list $status [figure $output injection_mv] [string match {*Too many parameters*} $output]
+} -result {1 {missing injection_mv} 1}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

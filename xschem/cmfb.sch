@@ -37,12 +37,6 @@ C {lab_pin.sym} 620 -170 0 0 {name=l12 lab=rbp}
 C {lab_pin.sym} 620 -200 0 0 {name=l13 lab=vss}
 T {near-minimum hv switches to keep the injected charge small} 260 -300 0 0 0.2 0.2 {}
 T {6 kohm at ss_hot, two in series settle 100 fF in 1.2 ns} 260 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l14 lab=rap}
-C {lab_pin.sym} 800 230 0 0 {name=l15 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -200 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 -230 0 0 {name=l16 lab=rbp}
-C {lab_pin.sym} 800 -170 0 0 {name=l17 lab=vss}
 T {negative output} 1100 -340 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C3 model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l18 lab=cmfb}
@@ -69,31 +63,3 @@ C {lab_pin.sym} 1780 -200 0 0 {name=l33 lab=phi2h}
 C {lab_pin.sym} 1820 -230 0 0 {name=l34 lab=cmfb}
 C {lab_pin.sym} 1820 -170 0 0 {name=l35 lab=rbn}
 C {lab_pin.sym} 1820 -200 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 200 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2000 170 0 0 {name=l37 lab=ran}
-C {lab_pin.sym} 2000 230 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 -200 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2000 -230 0 0 {name=l39 lab=rbn}
-C {lab_pin.sym} 2000 -170 0 0 {name=l40 lab=vss}
-T {shared lines} -100 420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 470 0 0 {name=l41 lab=cmfb}
-C {lab_pin.sym} 0 530 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 470 0 0 {name=l43 lab=outp}
-C {lab_pin.sym} 200 530 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 400 470 0 0 {name=l45 lab=outn}
-C {lab_pin.sym} 400 530 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=C12 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 470 0 0 {name=l47 lab=vcm}
-C {lab_pin.sym} 600 530 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 470 0 0 {name=l49 lab=vbcm}
-C {lab_pin.sym} 800 530 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 470 0 0 {name=l51 lab=phi1h}
-C {lab_pin.sym} 1000 530 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 500 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 470 0 0 {name=l53 lab=phi2h}
-C {lab_pin.sym} 1200 530 0 0 {name=l54 lab=vss}
