@@ -406,7 +406,7 @@ plots show are in doc/plots/figures.txt, which names the run.
 
 .. figure:: ota_layout.png
 
-   OTA layout, 96.0 x 131.2 um (doc/ota_layout.py).
+   OTA layout, 96.0 x 131.2 um (doc/layout_picture.py).
 
 Model
 -----

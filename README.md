@@ -129,7 +129,7 @@ scripts/rule_check.py on the GDS. That script measures two of the kit's rules ap
 (largest distance from N+ Activ outside NWell to a substrate tie, at most 20 um) and the spacing beside
 wide lines, and rows of the project's own judge its figures. The planted layout fault
 tests/faults/ota_quad_finger.patch puts one finger of M4a on inn, and LVS must refuse it.
-`python3 doc/ota_layout.py build/gds/ota.gds doc/ota_layout.png` renders the picture.
+`python3 doc/layout_picture.py doc/ota_layout.png build/gds/ota.gds` renders the picture.
 
 ## Use
 
