@@ -102,6 +102,7 @@ test block-1.1 {switch resistance rising with the input level} -body {
         ron_in_0v4_ohm 138 0.25
         ron_in_0v6_ohm 150 0.25
         ron_in_0v8_ohm 162 0.25
+        ron_in_max_ohm 162 0.25
         ron_spread_ohm 24 0.25
         ron_flip_0v4_ohm 188 0.25
         ron_flip_0v6_ohm 180 0.25
@@ -120,6 +121,7 @@ test block-1.2 {switch resistance falling, lowest inside the sweep} -body {
         ron_in_0v4_ohm 182 0.25
         ron_in_0v6_ohm 150 0.25
         ron_in_0v8_ohm 158 0.25
+        ron_in_max_ohm 182 0.25
         ron_spread_ohm 33.8 0.25
         ron_flip_0v4_ohm 172 0.25
         ron_flip_0v6_ohm 180 0.25

@@ -34,19 +34,6 @@ C {lab_pin.sym} 320 -230 0 0 {name=l5 lab=topp}
 C {lab_pin.sym} 320 -200 0 0 {name=l6 lab=vss}
 T {top-plate switch, 10u for 225 ohm at vcmi 0.3 V, ss_cold} 360 -260 0 0 0.2 0.2 {}
 T {no wider, its charge lands on the top plate} 360 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=l7 lab=botp}
-C {lab_pin.sym} 0 330 0 0 {name=l8 lab=vss}
-T {bottom plate to substrate} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 -200 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -200 -230 0 0 {name=l9 lab=topp}
-C {lab_pin.sym} -200 -170 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -500 -200 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -500 -230 0 0 {name=l11 lab=vinp}
-C {lab_pin.sym} -500 -170 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 270 0 0 {name=l13 lab=outp}
-C {lab_pin.sym} 600 330 0 0 {name=l14 lab=vss}
 T {sampler, negative side} 700 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C6 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 30 0 0 {name=l15 lab=botn}
@@ -63,32 +50,6 @@ C {lab_pin.sym} 1280 -200 0 0 {name=l22 lab=phi1a_b}
 C {lab_pin.sym} 1320 -230 0 0 {name=l23 lab=topn}
 C {lab_pin.sym} 1320 -170 0 0 {name=l24 lab=vcmi}
 C {lab_pin.sym} 1320 -200 0 0 {name=l25 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 270 0 0 {name=l26 lab=botn}
-C {lab_pin.sym} 1000 330 0 0 {name=l27 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -200 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 -230 0 0 {name=l28 lab=topn}
-C {lab_pin.sym} 800 -170 0 0 {name=l29 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 -200 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 -230 0 0 {name=l30 lab=vinn}
-C {lab_pin.sym} 500 -170 0 0 {name=l31 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 270 0 0 {name=l32 lab=outn}
-C {lab_pin.sym} 1600 330 0 0 {name=l33 lab=vss}
-T {shared lines} -300 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -200 600 0 0 {name=C11 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} -200 570 0 0 {name=l34 lab=phi1h}
-C {lab_pin.sym} -200 630 0 0 {name=l35 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C12 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=l36 lab=phi2h}
-C {lab_pin.sym} 0 630 0 0 {name=l37 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=C13 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 200 570 0 0 {name=l38 lab=phi1a_b}
-C {lab_pin.sym} 200 630 0 0 {name=l39 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C14 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 570 0 0 {name=l40 lab=vcmi}
-C {lab_pin.sym} 400 630 0 0 {name=l41 lab=vss}
-T {phase and vcmi lines span both sides, about 70 um} -160 680 0 0 0.2 0.2 {}
 T {differential short of the top plates} 500 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -500 0 0 {name=M7 l=0.13u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -530 0 0 {name=l90 lab=topp}

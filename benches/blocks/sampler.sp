@@ -48,6 +48,7 @@ let ron_in_0v8_ohm = ron_in[40]
 let ron_flip_0v4_ohm = ron_flip[0]
 let ron_flip_0v6_ohm = ron_flip[20]
 let ron_flip_0v8_ohm = ron_flip[40]
+let ron_in_max_ohm = vecmax(ron_in)
 let ron_spread_ohm = vecmax(ron_in) - vecmin(ron_in)
 let ron_flip_spread_ohm = vecmax(ron_flip) - vecmin(ron_flip)
 let ron_top_diff_ohm = ron_top[0]
@@ -56,6 +57,7 @@ let ron_flip_n_0v6_ohm = ron_flip_n[0]
 echo "ron_in_0v4_ohm = $&ron_in_0v4_ohm"
 echo "ron_in_0v6_ohm = $&ron_in_0v6_ohm"
 echo "ron_in_0v8_ohm = $&ron_in_0v8_ohm"
+echo "ron_in_max_ohm = $&ron_in_max_ohm"
 echo "ron_spread_ohm = $&ron_spread_ohm"
 echo "ron_flip_0v4_ohm = $&ron_flip_0v4_ohm"
 echo "ron_flip_0v6_ohm = $&ron_flip_0v6_ohm"
