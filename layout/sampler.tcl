@@ -30,6 +30,10 @@ proc cut {layer x y {nx 1} {ny 1}} {
     lappend ::cuts [list $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]]
 }
 
+# a via area as given; Magic fills it with cuts at the spacing of large arrays where it is
+# 1.43 um or more both ways
+proc cutarea {layer x0 y0 x1 y1} { lappend ::cuts [list $layer $x0 $y0 $x1 $y1] }
+
 # vias from metal bottom to metal top at one point, with a pad on every level
 proc stack {x y bottom top} {
     for {set level $bottom} {$level <= $top} {incr level} {
@@ -112,12 +116,12 @@ proc pin {name layer x0 y0 x1 y1} {
 
 # floorplan: the p side left of the axis, the OTA above, the input below
 set edge 30.0
-set height 48.4
+set height 47.4
 set ycap 22.485
 set plate 13.485
 set yhv 5.2
 set yrow 40.0
-set track {phi1h 1.4 top 44.2 vcmi 45.4 phi1a_b 46.3 phi2h 46.9 vcmi_feed 47.65}
+set track {phi1h 1.4 vcmi 44.4 phi1a_b 45.3 phi2h 45.9 vcmi_feed 46.65}
 
 # one side; s is -1 on the p side and 1 on the n side
 proc half {s top bottom input output names} {
@@ -136,10 +140,11 @@ proc half {s top bottom input output names} {
     rect metal5 [expr {$xcap - 0.2}] [expr {$ycap - 0.2}] [expr {$xcap + 0.2}] [expr {$ycap + 0.2}]
     label $bottom c metal5
 
-    # input switch below Cs, bottom plate on the inner strips
+    # input switch below Cs, bottom plate on the inner strips; the Metal2 of the input strips
+    # covers the lower part and that of the bottom-plate strips the upper part
     set x [expr {$s * 10.0}]
     set strips [list $input $bottom $input $bottom $input]
-    set offsets [device $input_switch sg13_hv_nmos 5 0.45 4 $x $yhv]
+    set offsets [device $input_switch sg13_hv_nmos 5 0.45 4 $x $yhv 0 viasrc -60 viadrn +60]
     set xin [expr {$x - $s * 1.2}]
     set y [strap $x $yhv $offsets $strips $input -1 $xin]
     cut via3 $xin $y 3 3
@@ -169,19 +174,25 @@ proc half {s top bottom input output names} {
     set x [expr {$s * 6.0}]
     set strips [list vcmi $top vcmi]
     set offsets [device $top_switch sg13_lv_nmos 5 0.13 2 $x $yrow 0 viasrc -60 viadrn +60]
-    set y [strap $x $yrow $offsets $strips $top 1 [expr {$s * 4.9}]]
-    riser [expr {$s * 4.9}] $y [dict get $track top] 3 2
+    strap $x $yrow $offsets $strips $top 1 [expr {$s * 3.2}]
     set y [strap $x $yrow $offsets $strips vcmi -1 [expr {$s * 7.2}]]
     riser [expr {$s * 7.2}] $y [dict get $track vcmi] 3 2
     gate $x $yrow 5 1 [dict get $track phi1a_b]
     stack $x [dict get $track phi1a_b] 2 5
 
-    # this side's strips of M7 under one strap, six cuts on each
-    rect metal3 [expr {$s * 0.3}] [expr {$yrow - 1.425}] [expr {$s * 2.8}] [expr {$yrow + 1.425}]
+    # this side's strips of M7 under one strap, six cuts on each, and a tower of via arrays
+    # from the strap to TopMetal1, so that the top-plate short sees the least wiring
+    set ya [expr {$yrow - 1.425}]
+    set yb [expr {$yrow + 1.425}]
+    rect metal3 [expr {$s * 0.3}] $ya [expr {$s * 2.8}] $yb
     for {set i [expr {$s < 0 ? 0 : 1}]} {$i < 6} {incr i 2} {
         cut via2 [expr {$s * 1.55}] [expr {$yrow - 1.275 + 0.51 * $i}] 6 1
     }
-    riser [expr {$s * 1.2}] [expr {$yrow + 0.8}] [dict get $track top] 3 2
+    rect metal4 [expr {$s * 0.3}] $ya [expr {$s * 2.8}] $yb
+    rect metal5 [expr {$s * 0.3}] $ya [expr {$s * 2.8}] $yb
+    cutarea via3 [expr {$s * 0.35}] [expr {$ya + 0.05}] [expr {$s * 2.75}] [expr {$yb - 0.05}]
+    cutarea via4 [expr {$s * 0.35}] [expr {$ya + 0.05}] [expr {$s * 2.75}] [expr {$yb - 0.05}]
+    cutarea via5 [expr {$s * 1.14}] $ya [expr {$s * 2.8}] $yb
 
     # M7's gate from its bar on this side
     rect metal1 [expr {$s * 3.14}] [expr {$yrow - 0.15}] [expr {$s * 3.60}] [expr {$yrow + 0.15}]
@@ -189,11 +200,10 @@ proc half {s top bottom input output names} {
     vwire metal2 [expr {$s * 3.45}] $yrow [dict get $track phi1a_b] 0.2
     stack [expr {$s * 3.45}] [dict get $track phi1a_b] 2 5
 
-    # top plate: Metal5 from the switches to a TopMetal1 tab that runs from Cs to the edge
-    set y [dict get $track top]
-    rect metal5 [expr {$s * 0.55}] [expr {$y - 0.4}] [expr {$s * 5.55}] [expr {$y + 0.4}]
-    cut via5 [expr {$s * 3.4}] $y 2 1
+    # top plate: a TopMetal1 tab from Cs over the tower to the edge; it widens toward the axis
+    # only north of Cs, so that it adds no area to the capacitor
     rect metal6 [expr {$s * 2.3}] [expr {$ycap + $plate - 2.0}] [expr {$s * 4.5}] $height
+    rect metal6 [expr {$s * 0.82}] [expr {$ya - 0.6}] [expr {$s * 4.5}] [expr {$yb + 0.6}]
     box [ongrid [expr {$s * 3.4 - 0.5}]]um [ongrid [expr {$height - 0.5}]]um [ongrid [expr {$s * 3.4 + 0.5}]]um ${height}um
     label $top c metal6
     port make
