@@ -13,8 +13,10 @@ vinp vinp 0 dc 0.6 ac 0
 vinn vinn 0 dc 0.6 ac 0
 .include benches/trim_pins.inc
 
+* the cmfb net is named cmfb_node here: signoff takes a line that holds a net named after a drawn cell
+* for an instance of that cell, and would rename the probes under xdut to flattened names
 xdut vdd 0 vinp vinn voutp voutn vcm ibias trim0 trim1 trim2 trim3 trim4
-+ phi1h phi2h phi1a_b ota_outp ota_outn topp topn cmfb gp gn cms cmk hamsa_core
++ phi1h phi2h phi1a_b ota_outp ota_outn topp topn cmfb_node gp gn cms cmk hamsa_core
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 
@@ -37,6 +39,6 @@ rtopp topp ftopp 1e8 noisy=0
 btopn ftopn 0 v=v(xdut.vcmi)-0.5*(v(voutp)-v(voutn))
 rtopn topn ftopn 1e8 noisy=0
 bcmfb fcmfb 0 v=0.5*(v(voutp)+v(voutn))-v(vcm)+v(xdut.vbcm)
-rcmfb cmfb fcmfb 1e8 noisy=0
+rcmfb cmfb_node fcmfb 1e8 noisy=0
 rgp gp xdut.vbl 1e7 noisy=0
 rgn gn xdut.vbl 1e7 noisy=0
