@@ -34,12 +34,12 @@ proc cut {layer x y {nx 1} {ny 1}} {
 # 1.43 um or more both ways
 proc cutarea {layer x0 y0 x1 y1} { lappend ::cuts [list $layer $x0 $y0 $x1 $y1] }
 
-# vias from metal bottom to metal top at one point, with a pad on every level
+# vias from metal bottom to metal top at one point, three cuts in a row, with a pad on every level
 proc stack {x y bottom top} {
     for {set level $bottom} {$level <= $top} {incr level} {
-        rect metal$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect metal$level [expr {$x - 0.61}] [expr {$y - 0.2}] [expr {$x + 0.61}] [expr {$y + 0.2}]
     }
-    for {set level $bottom} {$level < $top} {incr level} { cut via$level $x $y }
+    for {set level $bottom} {$level < $top} {incr level} { cut via$level $x $y 3 1 }
 }
 
 proc hwire {layer y x0 x1 {width 0.3}} {
@@ -95,11 +95,12 @@ proc strap {x0 cy offsets nets net side x} {
 
 # gate contact on the bar beyond the fingers (dir 1 above, -1 below), then metal2 to y
 proc gate {x cy w dir y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$cy + $dir * ($w / 2.0 + 0.14)}] \
-        [expr {$x + 0.15}] [expr {$cy + $dir * ($w / 2.0 + 0.60)}]
+    rect metal1 [expr {$x - 0.405}] [expr {$cy + $dir * ($w / 2.0 + 0.14)}] \
+        [expr {$x + 0.405}] [expr {$cy + $dir * ($w / 2.0 + 0.60)}]
     set via [expr {$cy + $dir * ($w / 2.0 + 0.45)}]
-    cut via1 $x $via
-    vwire metal2 $x $via $y 0.2
+    cut via1 $x $via 2 1
+    rect metal2 [expr {$x - 0.36}] [expr {$via - 0.15}] [expr {$x + 0.36}] [expr {$via + 0.15}]
+    vwire metal2 $x $via $y 0.3
 }
 
 proc tie {x0 y0 x1 y1} {
@@ -121,7 +122,7 @@ set ycap 22.485
 set plate 13.485
 set yhv 5.2
 set yrow 40.0
-set track {phi1h 1.4 vcmi 44.4 phi1a_b 45.3 phi2h 45.9 vcmi_feed 46.65}
+set track {phi1h 1.4 vcmi 44.4 phi1a_b 45.3 phi2h 46.0 vcmi_feed 46.75}
 
 # one side; s is -1 on the p side and 1 on the n side
 proc half {s top bottom input output names} {
@@ -152,8 +153,8 @@ proc half {s top bottom input output names} {
     pin $input metal4 [expr {$xin - 0.61}] 0 [expr {$xin + 0.61}] 0.4
     set y [strap $x $yhv $offsets $strips $bottom 1 [expr {$x + $s * 1.2}]]
     riser [expr {$x + $s * 1.2}] $y [expr {$ycap - $plate + 0.6}]
-    gate $x $yhv 5 -1 [dict get $track phi1h]
-    stack $x [dict get $track phi1h] 2 5
+    gate [expr {$x + $s * 0.83}] $yhv 5 -1 [dict get $track phi1h]
+    stack [expr {$x + $s * 0.83}] [dict get $track phi1h] 2 5
 
     # flip switch above Cs, bottom plate on the inner strips
     set strips [list $output $bottom $output $bottom $output]
@@ -165,8 +166,8 @@ proc half {s top bottom input output names} {
     cut via3 $xout $y 3 3
     rect metal4 [expr {$xout - 0.61}] [expr {$y - 0.56}] [expr {$xout + 0.61}] $height
     pin $output metal4 [expr {$xout - 0.61}] [expr {$height - 0.4}] [expr {$xout + 0.61}] $height
-    gate $x $yrow 5 1 [dict get $track phi2h]
-    stack $x [dict get $track phi2h] 2 5
+    gate [expr {$x - $s * 0.83}] $yrow 5 1 [dict get $track phi2h]
+    stack [expr {$x - $s * 0.83}] [dict get $track phi2h] 2 5
 
     # top-plate switch, the top plate on the middle strip only for the least junction there;
     # the Metal2 of its strips covers the upper part and that of the vcmi strips the lower part,
@@ -195,9 +196,9 @@ proc half {s top bottom input output names} {
     cutarea via5 [expr {$s * 1.14}] $ya [expr {$s * 2.8}] $yb
 
     # M7's gate from its bar on this side
-    rect metal1 [expr {$s * 3.14}] [expr {$yrow - 0.15}] [expr {$s * 3.60}] [expr {$yrow + 0.15}]
-    cut via1 [expr {$s * 3.45}] $yrow
-    vwire metal2 [expr {$s * 3.45}] $yrow [dict get $track phi1a_b] 0.2
+    rect metal1 [expr {$s * 3.14}] [expr {$yrow - 0.4}] [expr {$s * 3.60}] [expr {$yrow + 0.4}]
+    cut via1 [expr {$s * 3.45}] $yrow 1 2
+    vwire metal2 [expr {$s * 3.45}] $yrow [dict get $track phi1a_b] 0.3 0.4
     stack [expr {$s * 3.45}] [dict get $track phi1a_b] 2 5
 
     # top plate: a TopMetal1 tab from Cs over the tower to the edge; it widens toward the axis
@@ -217,13 +218,28 @@ device M7 sg13_lv_nmos 6 0.13 5 0 $yrow 1 viasrc +50 viadrn -50
 half -1 topp botp vinp outp {C1 M1 M2 M3}
 half 1 topn botn vinn outn {C6 M4 M5 M6}
 
+# input feedthrough: each input reaches under the other side's bottom plate, where it couples
+# to that plate as much as its own switch's strips couple it to its own, so that an input step
+# while every switch is open reaches the top plates in common mode only
+set patch 2.65
+foreach s {-1 1} leg {0.85 1.95} {
+    set xin [expr {$s * 8.8}]
+    set xgap [expr {-$s * 0.6}]
+    hwire metal3 $leg $xin $xgap
+    cut via3 $xin $leg
+    cut via3 $xgap $leg
+    vwire metal4 $xgap $leg [expr {$ycap - $plate + 0.35}] 0.3
+    rect metal4 $xgap [expr {$ycap - $plate + 0.2}] [expr {-$s * 2.0}] [expr {$ycap - $plate + 0.5}]
+    rect metal4 [expr {-$s * 2.0}] [expr {$ycap - $plate + 0.2}] [expr {-$s * 9.9}] [expr {$ycap - $plate + 0.2 + $patch}]
+}
+
 # shared lines, ported on the left edge; each runs on to the right side's ring, so that both
 # sides see the same crossings and the same neighbours
 set reach [expr {$edge - 0.5}]
-foreach net {phi1h phi1a_b phi2h} {
+foreach net {phi1h phi1a_b phi2h} width {0.3 0.4 0.3} {
     set y [dict get $track $net]
-    hwire metal5 $y [expr {-$edge + 0.15}] $reach
-    pin $net metal5 -$edge [expr {$y - 0.15}] [expr {-$edge + 0.3}] [expr {$y + 0.15}]
+    hwire metal5 $y [expr {-$edge + $width / 2.0}] $reach $width
+    pin $net metal5 -$edge [expr {$y - $width / 2.0}] [expr {-$edge + 0.3}] [expr {$y + $width / 2.0}]
 }
 
 # vcmi is fed on the axis, so that both top-plate switches see the same resistance to the port
