@@ -156,9 +156,12 @@ proc half {s top bottom input output names} {
     gate [expr {$x + $s * 0.83}] $yhv 5 -1 [dict get $track phi1h]
     stack [expr {$x + $s * 0.83}] [dict get $track phi1h] 2 5
 
-    # flip switch above Cs, bottom plate on the inner strips
+    # flip switch above Cs, bottom plate on the inner strips; the Metal2 of the output strips
+    # covers the upper part, away from the top plate, and that of the bottom-plate strips the
+    # lower part
+    set x [expr {$s * 14.0}]
     set strips [list $output $bottom $output $bottom $output]
-    set offsets [device $flip_switch sg13_hv_nmos 5 0.45 4 $x $yrow]
+    set offsets [device $flip_switch sg13_hv_nmos 5 0.45 4 $x $yrow 0 viasrc +60 viadrn -60]
     set y [strap $x $yrow $offsets $strips $bottom -1 [expr {$x - $s * 1.2}]]
     riser [expr {$x - $s * 1.2}] $y [expr {$ycap + $plate - 0.6}]
     set xout [expr {$x + $s * 1.2}]
