@@ -7,6 +7,6 @@ The sampler's first drawing joined each finger of the four hv switches to its me
 The straps lay 1.95 um from the finger's centre, so the outer cut of each column ended 0.015 um short of the end of the finger's Metal2, where the rule asks for 0.05 um.
 
 ## Fix
-Each strap now covers one half of the 5 um finger and lies 1.38 um from its centre, with five cuts a finger, and the cuts end at least 0.065 um inside the Metal2. The same run ends with zero DRC errors. The hv switches keep Metal2 over their whole fingers. In the two top-plate switches, whose Metal2 covers only part of each finger so that the strips of topp and topn (or topp and vcmi) face each other less, the columns stay within that part.
+Each strap now covers one half of the 5 um finger and lies 1.38 um from its centre, with five cuts a finger, and the cuts end at least 0.065 um inside the Metal2. The same run ends with zero DRC errors. Where a switch's Metal2 covers only the half of each finger under its own strap (the input, flip and top-plate switches), the columns stay within that half.
 
 Every run above was made on drawings that were never committed. The drawing as committed gives the figures of the design as it stands.
