@@ -355,3 +355,43 @@ through phi2h, which the level shifter ties to vddio in hold.
 
 The I/O rail's power row (vddio_power, at most 200 uW) takes the share that the plan's revision after the
 built macro gives the level shifters and the hv switch gates they drive.
+
+Drawn leaves
+------------
+
+Every leaf is now drawn, and the macro's benches simulate all six from their extracted netlists, with the
+kit's phase buffers extracted from the kit's own layout. Each new leaf has a configuration of its own
+(signoff/sampler.toml, cmfb.toml, trim_dac.toml and level_shifter.toml, of kind analog, on the macro's
+four corners), which runs the kit's DRC, LVS and extraction on that cell alone, its block bench on the
+extracted cell, and scripts/rule_check.py on its GDS. The leaf rows take their limits from the plan's
+budgets:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Row
+     - Limit
+     - Reason
+   * - sampler_ron_in
+     - at most 200 ohm
+     - The THD line of the plan's budgets gives the input switch under 200 ohm over the swing. The row
+       takes the largest on-resistance from 0.4 to 0.8 V, with the wiring's resistance extracted.
+   * - cmfb_injection
+     - -10 to 10 mV
+     - In the closed loop the output common mode moves by about the cmfb node's own error. The switches'
+       charge injection takes half of the 20 mV that cm_end and cm_error_mismatch allow, and the first
+       stage and the vbcm replica keep the other half.
+   * - trim_dac_step_error, trim_dac_step_error_mismatch
+     - at most 0.1 mV
+     - The trim line of the plan's budgets allows 0.2 LSB of DNL at the mid-scale carry at three sigma,
+       which is 0.1 mV of the 0.5 mV step. The first row holds every step at every corner, the second
+       every step of 20 mismatch samples at tt.
+   * - level_shifter_delay
+     - at most 1.5 ns
+     - The plan sizes the level shifter at its weakest point, ss at 0 C with vdd 1.08 V and vddio 3.6 V,
+       where its delay must stay under 1.5 ns. Both ends of the vddio range run at every corner, so that
+       point is among them.
+
+The failures met while drawing are kept in doc/notes: level-shifter-drain-gap.md, cmfb-bench-start.md,
+trim-dac-drawing.md, trim-fold-load.md and sampler-via-endcap.md.

@@ -22,4 +22,4 @@ Each channel track now ends at its leftmost cut, which took s3 from 118 to 83 fF
 The first two lines come from `signoff sim signoff/trim_dac.toml trim_dac --corner tt` with and without `--schematic` on commit fc97ea3, the last from the same deck by hand on that extracted netlist with every capacitor on s0 to s4 deleted.
 
 ## What remains
-The load depends on the code. The extracted cell reads 13.7 and 22.0 fF at code 0, 25.9 and 19.7 fF at code 15, 20.0 and 26.2 fF at code 16, and 22.0 and 13.8 fF at code 31 (foldp, then foldn), so the two folding nodes differ by up to 8 fF. These come from the block bench by hand on the extracted netlist of commit fc97ea3, with the code of its AC run changed. The folding nodes of the extracted OTA carry 123 fF of wiring alone. The macro's benches still use the trim DAC's schematic, until the drawn cell is given its layout in signoff/hamsa.toml.
+The load depends on the code. The extracted cell reads 13.7 and 22.0 fF at code 0, 25.9 and 19.7 fF at code 15, 20.0 and 26.2 fF at code 16, and 22.0 and 13.8 fF at code 31 (foldp, then foldn), so the two folding nodes differ by up to 8 fF. These come from the block bench by hand on the extracted netlist of commit fc97ea3, with the code of its AC run changed. The folding nodes of the extracted OTA carry 123 fF of wiring alone. The macro's benches simulate this extracted cell, so the code-dependent load is in every macro row.
