@@ -146,17 +146,16 @@ corner holds are run outside CI and recorded in doc/crossings.rst.
 Characteristics
 ---------------
 
-The table is signoff's spec/table.md from ``bash .ci/run`` on a clean clone of commit e88d742
+The table is signoff's spec/table.md from ``bash .ci/run`` on a clean clone of commit 7c28f3f
 (2026-12-25), with an empty HOME and the system's python3. Each row is the worst over the corners named in
-Operating conditions. Source "extracted" marks a row whose bench holds only the drawn OTA and bias
-generator, simulated from their extracted netlists. "Extracted OTA and bias, other blocks schematic"
-marks a row whose bench also holds the sampler, the CMFB, the trim DAC, the level shifters and the kit's
-phase buffers, which are simulated from their schematics with estimated wire loads (signoff's "met on
-the schematic"). The model rows compare the model with those transistors. The rows after the noise,
-power and model rows are the project's own, derived in doc/design_review.rst. Every row is met but
-three: the sampled noise, which is out of reach with the specified topology within 3.5 mW, the model's
-agreement within 5% (met at tt and ss_hot, 9.0% at ss_cold and 8.5% at ff_cold), both open in
-signoff/pending, and the offset before trim, a stretch row that gates nothing.
+Operating conditions. Every bench holds only drawn cells: the six leaves are simulated from their
+extracted netlists (capacitance only) and the kit's phase buffers from the kit's own layout, so every
+status is signoff's "met" or "missed" on the extracted netlists. The model rows compare the model with
+those transistors. The rows after the noise, power and model rows are the project's own, derived in
+doc/design_review.rst. Every row is met but two: the sampled noise, which is out of reach with the
+specified topology within 3.5 mW, and the model's agreement within 5% (met at tt and ss_hot, 9.1% at
+ss_cold and 7.3% at ff_cold), both open in signoff/pending. The offset before trim, a stretch row that
+gates nothing, is met by CI's 20 samples.
 
 .. list-table::
    :header-rows: 1
@@ -167,218 +166,220 @@ signoff/pending, and the offset before trim, a stretch row that gates nothing.
      - Worst
      - Unit
      - Where
-     - Source
+     - Status
    * - OTA DC gain, differential, open loop
      - at least 70
      - 73.376
      - dB
      - ss_hot
-     - extracted
+     - met
    * - Phase margin of the hold configuration, 1 pF a side
      - at least 55
-     - 66.628
+     - 66.665
      - deg
      - ff_cold
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - 0.8 V differential step to 0.1% of its ideal value, from the start of hold
      - at most 20
-     - 11.441
+     - 11.682
      - ns
-     - ss_cold
-     - extracted OTA and bias, other blocks schematic
+     - ss_hot
+     - met
    * - Held value against the sampled input at the end of hold, typical
      - at most 0.8
-     - 0.5129
+     - 0.5647
      - mV
      - tt
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Held value against the sampled input at the end of hold
      - at most 0.8
-     - 0.6722
+     - 0.7206
      - mV
      - ss_hot
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - 0.8 V differential step to 0.1%, slow and cold with vdd 1.08 V and vddio 3.6 V
      - at most 20
-     - 11.406
+     - 11.422
      - ns
      - ss_cold vddio=3.6
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Held value against the sampled input, slow and cold with vdd 1.08 V and vddio 3.6 V
      - at most 0.8
-     - 0.4577
+     - 0.5008
      - mV
      - ss_cold vddio=3.6
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Input offset after the trim search, every mismatch sample, typical
      - at most 0.5
-     - 0.2527
+     - 0.24893
      - mV
-     - tt sample 14
-     - extracted OTA and bias, other blocks schematic
+     - tt sample 16
+     - met
    * - Input offset before trim, mean plus and minus three sigma, typical
      - at least -4, at most 4
-     - 5.6685
+     - -3.572
      - mV
      - tt, 3sigma of 20 samples
-     - extracted OTA and bias, other blocks schematic
+     - met (stretch)
    * - THD of the held samples, 0.8 Vpp differential sine near 1 MHz, coherent
      - at most -60
-     - -105.4
+     - -105.27
      - dBc
-     - ss_hot
-     - extracted OTA and bias, other blocks schematic
+     - ss_cold
+     - met
    * - Sampled noise in hold, rms differential, at 85 C: OTA part from .noise plus kT/C
      - at most 200
-     - 254.95
+     - 255.04
      - uV
      - ff_cold temp=85
-     - extracted OTA and bias, other blocks schematic
+     - missed
    * - Power from both rails while sampling the THD sine at 20 MS/s
      - at most 3.5
-     - 2.7313
+     - 2.7253
      - mW
      - tt
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Model's settling time to 0.1% against the transistors', same corner
      - at most 10
-     - 9.013
+     - 9.1238
      - %
      - ss_cold
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Phase margin of the common-mode loop in hold
      - at least 45
-     - 84.365
+     - 84.249
      - deg
      - ff_cold
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - From the end of the supply ramp until the output common mode stays within 10 mV of vcm
      - at most 2
      - 0.0979
      - us
      - ss_hot
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - OTA DC gain, typical at 85 C
      - at least 70
      - 72.991
      - dB
      - tt temp=85
-     - extracted
+     - met
    * - 0.8 V differential step to 0.1%, typical at 85 C
      - at most 20
-     - 9.5052
+     - 9.6948
      - ns
      - tt temp=85
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Held value against the sampled input, typical at 85 C
      - at most 0.8
-     - 0.5708
+     - 0.6241
      - mV
      - tt temp=85
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - OTA DC gain, fast at 85 C with vdd 1.08 V
      - at least 70
      - 71.013
      - dB
      - ff_cold temp=85 vdd=1.08
-     - extracted
+     - met
    * - 0.8 V differential step to 0.1%, fast at 85 C with vdd 1.08 V and vddio 3.0 V
      - at most 20
-     - 12.515
+     - 12.879
      - ns
      - ff_cold temp=85 vdd=1.08 vddio=3.0
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Held value against the sampled input, fast at 85 C with vdd 1.08 V and vddio 3.0 V
      - at most 0.8
-     - 0.6648
+     - 0.7269
      - mV
      - ff_cold temp=85 vdd=1.08 vddio=3.0
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Peak output common-mode deviation from vcm during the hold of a 0.8 V step
      - at most 100
-     - 65.573
+     - 64.059
      - mV
-     - ff_cold
-     - extracted OTA and bias, other blocks schematic
+     - ss_cold
+     - met
    * - Output common-mode error at the end of hold
      - at most 20
-     - 8.1067
+     - 7.7943
      - mV
      - ss_cold
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Largest loop gain of the first-stage common-mode loop in hold; below 0 dB it cannot oscillate
      - at most -6
-     - -10.597
+     - -10.599
      - dB
      - ff_cold
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Output at the 50% point of phi2 against the previous sample
      - at most 20
-     - 15.521
+     - 15.918
      - mV
      - ff_cold
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Power from vddio while stepping at 20 MS/s, level shifters and hv switch gates
      - at most 200
-     - 143.51
+     - 136.24
      - uW
      - ff_cold
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Model's settling time to 0.1% against the transistors', same corner, within half the specification's margin
      - at most 5
-     - 9.013
+     - 9.1238
      - %
      - ss_cold
-     - extracted OTA and bias, other blocks schematic
+     - missed
    * - Differential output per output common mode in hold, 1 MHz; 100 mV gives under 1/8 of a 10-bit step
      - at most -61
-     - -87.071
+     - -85.376
      - dB
      - ss_hot
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Differential output per vdd ripple in hold, 1 MHz; 120 mV gives under 1/8 of a 10-bit step
      - at most -62
-     - -74.423
+     - -74.283
      - dB
      - ss_cold
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Differential output per vddio ripple in hold, 1 MHz; 300 mV gives under 1/8 of a 10-bit step
      - at most -70
-     - -134.97
+     - -116.84
      - dB
      - ff_cold
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Output common-mode error at the operating point of the hold configuration, every mismatch sample, typical
      - at most 20
-     - 12.353
+     - 10.944
      - mV
      - tt sample 8
-     - extracted OTA and bias, other blocks schematic
+     - met
    * - Input offset at 0 C with the code found at 27 C, every mismatch sample, typical
      - at least -0.5, at most 0.5
-     - 0.32851
+     - 0.27549
      - mV
-     - tt sample 14
-     - extracted OTA and bias, other blocks schematic
+     - tt sample 16
+     - met
    * - Input offset at 85 C with the code found at 27 C, every mismatch sample, typical
      - at least -0.5, at most 0.5
-     - 0.32196
+     - 0.34943
      - mV
-     - tt sample 10
-     - extracted OTA and bias, other blocks schematic
+     - tt sample 4
+     - met
    * - Change of the trimmed offset when read one period later, every mismatch sample, typical
      - at least -0.02, at most 0.02
-     - -0.0044885
+     - -0.0065666
      - mV
-     - tt sample 5
-     - extracted OTA and bias, other blocks schematic
+     - tt sample 3
+     - met
+
 
 Curves
 ------
 
 The curves are drawn by ``make plots`` (doc/plots/plots.tcl and the gnuplot files beside it) from the
-same benches and netlists as CI uses, with the OTA and the bias generator extracted. The figures that the
-plots show are in doc/plots/figures.txt, which names the run.
+same benches as CI uses. They were drawn before the sampler, the CMFB, the trim DAC and the level
+shifters were drawn, with only the OTA and the bias generator extracted, and were not redrawn since. The
+figures that the plots show are in doc/plots/figures.txt, which names the run.
 
 .. figure:: step_response.png
 
@@ -407,6 +408,10 @@ plots show are in doc/plots/figures.txt, which names the run.
 .. figure:: ota_layout.png
 
    OTA layout, 96.0 x 131.2 um (doc/layout_picture.py).
+
+.. figure:: leaves_layout.png
+
+   Sampler, trim DAC, CMFB and level shifter, side by side at one scale (doc/layout_picture.py).
 
 Model
 -----
@@ -468,65 +473,65 @@ The model bench's figures in the same CI run:
      - ss_cold
      - ff_cold
    * - crossover_mhz
-     - 120.23
-     - 93.93
-     - 115.82
-     - 143.13
+     - 118.67
+     - 92.91
+     - 114.53
+     - 141.16
    * - phase_margin_deg
-     - 70.0
+     - 70.1
      - 72.0
      - 75.5
-     - 66.6
+     - 66.7
    * - slew_rise_v_per_us
-     - 225.0
-     - 154.3
-     - 168.0
-     - 287.4
+     - 224.3
+     - 153.6
+     - 168.2
+     - 286.5
    * - slew_fall_v_per_us
-     - 206.4
-     - 146.3
-     - 141.5
-     - 263.9
+     - 206.0
+     - 145.7
+     - 141.7
+     - 263.2
    * - gain
-     - 0.999506
-     - 0.999249
-     - 0.999448
-     - 0.999636
+     - 0.999505
+     - 0.999246
+     - 0.999449
+     - 0.999619
    * - offset_mv
-     - 0.253
-     - 0.227
-     - 0.219
-     - 0.276
+     - 0.260
+     - 0.233
+     - 0.225
+     - 0.285
    * - trim_step_mv
-     - 0.505
-     - 0.453
-     - 0.438
-     - 0.551
+     - 0.520
+     - 0.466
+     - 0.450
+     - 0.571
    * - delay_ns
-     - 0.712
-     - 1.112
-     - 0.998
-     - 0.518
+     - 0.663
+     - 1.026
+     - 0.920
+     - 0.486
    * - Settling, transistors, ns
-     - 8.78
-     - 11.41
-     - 11.44
-     - 8.56
+     - 8.98
+     - 11.68
+     - 11.43
+     - 8.76
    * - Settling, model, ns
-     - 8.95
-     - 11.59
-     - 10.41
-     - 9.29
+     - 8.98
+     - 11.58
+     - 10.39
+     - 9.40
    * - Settling, two poles without slew limit, ns
-     - 7.32
+     - 7.36
      - 9.29
-     - 7.04
-     - 8.16
+     - 7.05
+     - 8.26
    * - settle_error_pct (model_agreement)
-     - 1.90
-     - 1.58
-     - 9.01
-     - 8.52
+     - 0.002
+     - 0.87
+     - 9.12
+     - 7.25
 
 The model does not carry the transistors' overshoot after slewing. The transistors slew until the output
 is close to its final value and then overshoot by 30 to 50 mV, while the model leaves slewing about
@@ -534,8 +539,10 @@ is close to its final value and then overshoot by 30 to 50 mV, while the model l
 so the current that the clamps recycle into o1 ends with the slewing (doc/notes/recycled-injection-tail.md),
 and at tt and ss_hot the model settles within 2% of the transistors. At ss_cold and ff_cold the opposite
 folding node swings about 0.18 V above its rest level after the overshoot and takes about 4 ns to return,
-which the two-pole model cannot show, so the model is 8.5 to 9% off there, within the specification's
-10% but not within the project's 5% (row model_agreement_close, listed in signoff/pending). The model has
+which the two-pole model cannot show, so the model is 7.3 to 9.1% off there, within the specification's
+10% but not within the project's 5% (row model_agreement_close, listed in signoff/pending). With the
+sampler's wiring resistance extracted as well, ss_cold reached 10.13%
+(doc/notes/model-agreement-sampler-resistance.md). The model has
 no static nonlinearity, no noise and no charge injection, and its trim steps are exactly equal.
 
 The self-checking testbench model/hamsa_tb.sv runs in ``make test``. It checks that both outputs are
@@ -579,9 +586,9 @@ operating point fails the run. One mismatch sample takes about 205 s of CPU time
 commit e19699a).
 
 The macro is trimmed once at 27 C, at the supply it will run from, and the code is kept over the
-temperature range. Over CI's 20 mismatch samples at tt (CI run of e88d742) the residual after trim is at
-most 0.253 mV at 27 C, and with the same code the offset lies between -0.304 and 0.329 mV at 0 C and
-between -0.259 and 0.322 mV at 85 C. One period later the reading moves by at most 0.0045 mV. The step
+temperature range. Over CI's 20 mismatch samples at tt (CI run of 7c28f3f) the residual after trim is at
+most 0.249 mV at 27 C, and with the same code the offset lies between -0.274 and 0.275 mV at 0 C and
+between -0.246 and 0.349 mV at 85 C. One period later the reading moves by at most 0.0066 mV. The step
 moves with the core supply (see What is not verified), so a macro trimmed at 1.2 V and run at 1.08 V
 or 1.32 V keeps up to 6% of its correction as error.
 
@@ -596,13 +603,50 @@ characteristics table.
 Layout
 ------
 
-The OTA and the bias generator are drawn by Magic Tcl scripts (layout/ota.tcl, layout/bias.tcl) from the
-kit's device generators. The input quad and its followers are 32 single-finger units in common centroid
-between dummies, the 1:2 recycling mirrors are interdigitated, the common-mode sense and reference devices
-share the axis, and the two halves are mirror images. The wiring of every mirrored pair of nets is drawn
-as a mirror image or with the same neighbours, so the pairs of the extracted OTA agree within 0.3 fF
-(doc/notes/input-asymmetry.md). Both cells pass the kit's DRC with no error and match their schematics
-in LVS. The sampler, the CMFB, the trim DAC and the level shifters are not drawn.
+Every leaf is drawn by a Magic Tcl script of its own in layout/ from the kit's device generators, and
+every bench of the macro simulates the six cells from their extracted netlists, with the kit's phase
+buffers extracted from the kit's layout. Each cell passes the kit's DRC with no error and matches its
+schematic in LVS. The wiring between the blocks is still an estimate in the hand-written top level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 12 54
+
+   * - Cell
+     - Size
+     - Area
+     - Arrangement
+   * - ota
+     - 96.0 x 131.2 um
+     - 12,595 um2
+     - Input quad and followers as 32 single-finger units in common centroid between dummies, 1:2
+       recycling mirrors interdigitated, the common-mode sense and reference devices across the axis, the
+       two halves mirror images
+   * - bias
+     - 46.4 x 40.2 um
+     - 1,865 um2
+     - One NMOS and one PMOS row under the decoupling caps
+   * - sampler
+     - 60.0 x 47.4 um
+     - 2,844 um2
+     - Two mirrored sides, Cs with its top plate toward the OTA, the top-plate short on the axis, each
+       input coupled to the other side's bottom plate as much as to its own
+   * - trim_dac
+     - 86.0 x 56.2 um
+     - 4,833 um2
+     - 55 units of 2u/4u in one array inside dummies, every bit centred on the array, mirrored
+       steering switches
+   * - cmfb
+     - 24.4 x 29.0 um
+     - 708 um2
+     - The four capacitors in one 2 x 2 group, the switches in one mirrored row
+   * - level_shifter
+     - 16.6 x 17.25 um
+     - 286 um2
+     - Latch pair and pull-downs mirrored, the lv inverter in its own well; used twice
+
+The wiring of every mirrored pair of nets is drawn as a mirror image or with the same neighbours, so the
+pairs of the extracted OTA agree within 0.3 fF (doc/notes/input-asymmetry.md).
 
 Planted faults
 --------------
@@ -622,8 +666,11 @@ names missed.
        feedback (schematic and drawing).
      - sample_hold_tt
    * - cmfb_sense_one_output
-     - Both CMFB sense capacitors on voutp.
+     - Both CMFB sense capacitors on voutp (schematic and drawing).
      - settling
+   * - trim_unit_bus
+     - The drain of one unit of bit 4 on bit 3's steering node in the drawing.
+     - LVS (signoff/trim_dac.toml)
    * - stage2_half_current
      - The stage-2 current sources M13 and M14 at half width (schematic and drawing).
      - settling
@@ -632,10 +679,10 @@ names missed.
      - LVS (signoff/ota.toml)
 
 stage2_half_current also moves the model's parameters. With the patch applied to a copy of commit ef22bc2,
-whose circuit is that of the CI run, the model bench (``signoff sim`` at tt and ss_hot, run by hand on 2026-12-25) measured a rising and a
+before the leaves other than the OTA and the bias generator were drawn, the model bench (``signoff sim`` at tt and ss_hot, run by hand on 2026-12-25) measured a rising and a
 falling slew rate of 146 and 91 V/us at tt against 227 and 209 V/us without it, and 101 and 86 V/us at
 ss_hot against 155 and 148 V/us. The phase margin at ss_hot fell from 74 to 54 degrees, and the
-transistors did not settle within the hold (21.8 ns at every corner in the CI run). CI runs the fault on
+transistors did not settle within the hold (21.8 ns at every corner in the CI run of 7c28f3f). CI runs the fault on
 the settling row alone.
 
 The macro holds no synthesised logic. The phase buffers are kit cells and the trim bits are static pins,
@@ -668,13 +715,16 @@ What is not verified
        - 42
      * - load gates
        - 21
-     * - first stage: followers 92, input quad 75, recycling mirrors 64, cascodes and loads 38, common-mode loops 33, bias and trim 21
+     * - first stage: followers 92, input quad 75, recycling mirrors 64, cascodes and loads 38, common-mode loops 33, bias and trim 19
        - 145
 
-- Only the OTA and the bias generator are drawn and extracted. The sampler, the CMFB, the trim DAC and
-  the level shifters are simulated from their schematics with estimated wire loads, so every row whose
-  bench holds them is met on the schematic only.
-- The offset before trim, 3 sigma, is a stretch row and is missed, 5.67 mV against 4 mV in the CI run.
+- The leaves are drawn and extracted, but the top level is not drawn yet. The wiring between the blocks
+  (outputs, top plates, phases, folding nodes) is an estimate in spice/hamsa.spice.
+- The macro's benches take the drawn cells' capacitance only. With the sampler's wiring resistance as
+  well, the model's agreement at ss_cold was 10.13% against the specification's 10%
+  (doc/notes/model-agreement-sampler-resistance.md), which stays open in signoff/pending.
+- The offset before trim, 3 sigma, is a stretch row. CI's 20 samples meet it (-3.57 to 3.50 mV), but the
+  50 samples of doc/mismatch.rst, drawn before the leaves were drawn, reach 5.26 mV against 4 mV.
 - At ff, 85 C, vdd 1.08 V and vddio 3.0 V, a crossing outside CI, the folding cascodes keep 60 to 68 mV
   of margin against the 100 mV that the design review aims for (measured on the schematics, as
   signoff/pending says).

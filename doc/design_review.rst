@@ -393,5 +393,11 @@ budgets:
        where its delay must stay under 1.5 ns. Both ends of the vddio range run at every corner, so that
        point is among them.
 
+The macro's configuration takes every drawn cell's capacitance only. With the sampler's wiring
+resistance extracted as well, the model's settling at ss_cold fell 10.13% short of the transistors',
+against the locked 10%, because the overshoot after slewing of G5 already kept that corner within 1% of
+the limit. That case stays open in signoff/pending (doc/notes/model-agreement-sampler-resistance.md).
+
 The failures met while drawing are kept in doc/notes: level-shifter-drain-gap.md, cmfb-bench-start.md,
-trim-dac-drawing.md, trim-fold-load.md and sampler-via-endcap.md.
+trim-dac-drawing.md, trim-fold-load.md, sampler-via-endcap.md, sampler-start-of-hold.md and
+cmfb-net-name.md.
