@@ -3,10 +3,12 @@ CPU time
 
 Each bench was timed at the typical corner with ``signoff sim signoff/hamsa.toml BENCH --corner tt``
 under ``/usr/bin/time``, one ngspice thread a run, on the 8-core development machine, on the design of
-commit e19699a, with the OTA and the bias generator simulated from their extracted netlists. The user
-time covers every ngspice run of the call. At tt, ``step`` runs four points and ``ota_ac`` three, because
-the project's rows at 85 C and at the low supplies add theirs, and ``trim`` and ``cm_error`` were run
-with two mismatch samples. The previous column gives the figures of commit 8f6e30a.
+commit 7c28f3f, with all six leaves simulated from their extracted netlists and the kit's phase buffers
+from the kit's layout. The twelve calls ran at the same time, so each had a core of its own for most of
+its run. The user time covers every ngspice run of the call. At tt, ``step`` runs four points and
+``ota_ac`` three, because the project's rows at 85 C and at the low supplies add theirs, and ``trim`` and
+``cm_error`` were run with two mismatch samples. The previous column gives the figures of commit e19699a,
+with only the OTA and the bias generator drawn.
 
 .. list-table::
    :header-rows: 1
@@ -18,74 +20,77 @@ with two mismatch samples. The previous column gives the figures of commit 8f6e3
      - Per run, s
    * - step
      - 4 (vddio 3.3 and 3.6 V, 85 C, and 85 C with the low supplies)
+     - 419.3
      - 417.8
-     - 277.2
-     - 104
+     - 105
    * - loop
      - 1
+     - 11.7
      - 10.6
-     - 4.8
-     - 10.6
+     - 11.7
    * - cm_loop
      - 1
+     - 11.8
      - 10.7
-     - 4.8
-     - 10.7
+     - 11.8
    * - cm1_loop
      - 1
+     - 9.0
      - 7.1
-     - 4.2
-     - 7.1
+     - 9.0
    * - ota_ac
      - 3 (27 C, 85 C, and 85 C at 1.08 V)
+     - 5.6
      - 6.1
-     - 5.1
-     - 2.0
+     - 1.9
    * - rejection
      - 1
+     - 7.7
      - 5.8
-     - new
-     - 5.8
+     - 7.7
    * - cm_error
      - 2 samples
+     - 6.6
      - 5.3
-     - new
-     - 2.6 a sample
+     - 3.3 a sample
    * - noise
      - 1 (at 85 C, with its Tcl post)
+     - 9.3
      - 8.1
-     - 5.9
-     - 8.1
+     - 9.3
    * - thd
      - 1
+     - 386.8
      - 402.6
-     - 271.0
-     - 403
+     - 387
    * - startup
      - 1 (two supply orders)
+     - 642.1
      - 638.2
-     - 524.6
-     - 638
+     - 642
    * - trim
      - 2 samples
+     - 487.5
      - 408.9
-     - 189.8
-     - 205 a sample
+     - 244 a sample
    * - model
      - 1 (loop, slewing, static and step decks, and two Icarus runs)
+     - 239.0
      - 266.1
-     - 211
-     - 266
+     - 239
 
-``trim`` takes about twice as long a sample as before, because after the search it runs the found code
-one period longer and then the same die at 0 C and at 85 C in two more ngspice sessions. The long
-transient benches (step a point, thd, startup, model) take 13 to 49% longer than on commit 8f6e30a. That
-was not split between the circuit's changes and the machine's load. ``model`` repeats the step bench's
-run at the corner inside its own time.
+``trim`` takes about 19% longer a sample than before. The extracted trim DAC and sampler add their
+wiring capacitance to every one of its ngspice sessions, and that was not split further. The other
+transient benches moved by less than 10% either way.
+
+The leaves' own configurations run their block benches on the extracted cells in seconds. In the CI run
+below, the specification check of signoff/sampler.toml took 2 s, cmfb.toml 12 s, trim_dac.toml 5 s with
+its 20 mismatch samples, and level_shifter.toml 6 s, each with about 5 s of DRC, LVS and extraction
+besides.
 
 The CI run named in the README (``env -i PATH=... HOME= CI=true bash .ci/run`` on a clean clone of commit
-e88d742, signoff on all 8 cores) took 1828 s: 1580 s for the specification rows of signoff/hamsa.toml,
-198 s for its three faults, about 15 s for signoff/ota.toml, and the rest for the package and venv
-checks, netlisting, drawing and the unit tests. That is within the 40 minutes aimed at. The earlier
-run of commit 0f5bc7d took 1777 s, 1508 s of it for the rows. No estimate was made here of the time on
-a 2-core machine.
+7c28f3f, signoff on all 8 cores) took 1969 s: 1645 s for the specification rows of signoff/hamsa.toml,
+242 s for its three faults, under a minute for the five leaf configurations, and the rest for the
+package and venv checks, netlisting, drawing and the unit tests. That is within the 45 minutes aimed at. The run of commit
+e88d742, with only the OTA and the bias generator drawn, took 1828 s. No estimate was made here of the
+time on a 2-core machine.
