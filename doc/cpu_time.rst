@@ -88,10 +88,9 @@ below, the specification check of signoff/sampler.toml took 2 s, cmfb.toml 12 s,
 its 20 mismatch samples, and level_shifter.toml 6 s, each with about 5 s of DRC, LVS and extraction
 besides.
 
-The CI run named in the README (``env -i PATH=... HOME= CI=true bash .ci/run`` on a clean clone of commit
-7c28f3f, signoff on all 8 cores) took 1969 s: 1645 s for the specification rows of signoff/hamsa.toml,
-242 s for its three faults, 66 s by their checks' own counts for the five configurations of drawn cells,
-and the rest for the
-package and venv checks, netlisting, drawing and the unit tests. That is within the 45 minutes aimed at. The run of commit
-e88d742, with only the OTA and the bias generator drawn, took 1828 s. No estimate was made here of the
-time on a 2-core machine.
+The CI run named in the README (``env -i PATH=... HOME= CI=true bash .ci/run`` on a clean clone of
+commit 7c28f3f, signoff on all 8 cores) took 1969 s: 1645 s for the specification rows of
+signoff/hamsa.toml, 242 s for its three faults, 66 s by their checks' own counts for the five
+configurations of drawn cells, and the rest for the package and venv checks, netlisting, drawing and the
+unit tests. That is within the 45 minutes aimed at. The run of commit e88d742, with only the OTA and the
+bias generator drawn, took 1828 s. No estimate was made here of the time on a 2-core machine.
