@@ -79,7 +79,8 @@ CROSSING_VDDIO := slow_cold_high=3.6 fast_hot_low=3.0 high_vdd_low_vddio=3.0 pas
 CROSSINGS := $(foreach pair,$(CROSSING_VDDIO),$(firstword $(subst =, ,$(pair))))
 CROSSING_BENCHES := step ota_ac loop cm_loop cm1_loop level_shifter sampler trim_dac
 CROSSING_SPLIT_BENCHES := step
-CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.log))
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.log)) \
+    build/crossings/model.fast_hot_high.log
 bench_of = $(word 1,$(subst ., ,$1))
 crossing_of = $(word 2,$(subst ., ,$1))
 vddio_of = $(patsubst $1=%,%,$(filter $1=%,$(CROSSING_VDDIO)))

@@ -1,11 +1,12 @@
 .include spice/hamsa.spice
-.param vdd=1.2 vddio=3.3 code=16 cdm=1
+.param vdd=1.2 vddio=3.3 code=16 cdm=1 gleak=1u
 
 * supplies, references and static phases of hold
 vdd vdd 0 {vdd}
 vcm vcm 0 0.6
+* 10 uA with 1 Mohm beside it; gleak=0 drives the pin with the whole 10 uA
 ibias 0 ibias 10u
-rbias ibias 0 1meg
+gleak ibias 0 ibias 0 {gleak}
 vphi1 phi1h 0 0
 vphi2 phi2h 0 {vddio}
 vphi1a phi1a_b 0 0

@@ -1,10 +1,12 @@
 * the macro as the transient benches drive it: 50 ohm sources, 1 Mohm on ibias, 1 pF loads
+.param gleak=1u
 * the bench defines vdd, vddio, inp_src, inn_src, phi1_src, phi1a_src, phi2_src and the parameter code
 
 vcm vcm_src 0 0.6
 rcm vcm_src vcm 50
+* gleak=0 drives the pin with the whole 10 uA
 ibias 0 ibias 10u
-rbias ibias 0 1meg
+gleak ibias 0 ibias 0 {gleak}
 
 rinp inp_src vinp 50
 rinn inn_src vinn 50
