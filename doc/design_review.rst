@@ -401,3 +401,22 @@ the limit. That case stays open in signoff/pending (doc/notes/model-agreement-sa
 The failures met while drawing are kept in doc/notes: level-shifter-drain-gap.md, cmfb-bench-start.md,
 trim-dac-drawing.md, trim-fold-load.md, sampler-via-endcap.md, sampler-start-of-hold.md and
 cmfb-net-name.md.
+
+Model and bias source
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - With 10 uA into the pin the model read 9.82% at ff_cold, where both settling times end on
+       sub-millivolt lobes.
+     - minor
+     - Three model extensions tried, none closer (doc/notes/model-settling-bias-source.md).
+     - Row model_agreement_pin_bias.
