@@ -235,7 +235,7 @@ proc crossings {arguments} {
             dict set tables $crossing {}
         }
 
-        # rows by the figure that they judge
+        # rows by the point and the figure that they judge
         set judged [dict create]
         foreach row [dict get $run rows] {
             set name [dict get $row row]
@@ -246,15 +246,26 @@ proc crossings {arguments} {
             if {$row_bench ne $bench} {
                 fail "$log judges row $name, whose figure belongs to bench $row_bench"
             }
-            dict lappend judged $figure $row
+            dict set judged [dict get $row where] $figure [concat [expr {[dict exists $judged [dict get $row where] $figure]
+                ? [dict get $judged [dict get $row where] $figure] : {}}] [list $row]]
         }
 
-        if {[llength [dict get $run lines]] > 1} {
-            fail "$log holds more than one run of $bench at $crossing"
+        # a second run is kept only at a point of its own that a row asks for, such as another bias source
+        set labels {}
+        foreach line [dict get $run lines] {
+            set label [dict get $line label]
+            set point [string trim "$crossing $label"]
+            if {[llength [dict get $run lines]] > 1 && ($label in $labels || ($label ne "" && ![dict exists $judged $point]))} {
+                fail "$log holds more than one run of $bench at $crossing"
+            }
+            lappend labels $label
         }
         foreach line [dict get $run lines] {
+            set point [string trim "$crossing [dict get $line label]"]
+            set shown [expr {[llength [dict get $run lines]] > 1 ? [string trim "$bench [dict get $line label]"] : $bench}]
+            set at_point [expr {[dict exists $judged $point] ? [dict get $judged $point] : {}}]
             foreach {figure value sigma} [dict get $line figures] {
-                set rows [expr {[dict exists $judged $figure] ? [dict get $judged $figure] : {}}]
+                set rows [expr {[dict exists $at_point $figure] ? [dict get $at_point $figure] : {}}]
                 set cell [row_cell $rows]
                 set verdict ""
                 foreach row $rows {
@@ -262,18 +273,21 @@ proc crossings {arguments} {
                         set verdict [dict get $row verdict]
                     }
                 }
-                dict lappend tables $crossing [list $bench $figure $value $cell]
+                dict lappend tables $crossing [list $shown $figure $value $cell]
                 set names {}
                 foreach row $rows {
                     lappend names [dict get $row row]
                 }
-                append csv [csv_line [list $crossing $bench $figure $value $verdict [join [lsort -unique $names] " "]]]
-                dict unset judged $figure
+                append csv [csv_line [list $crossing $shown $figure $value $verdict [join [lsort -unique $names] " "]]]
+                dict unset at_point $figure
             }
+            dict set judged $point $at_point
         }
         if {[llength [dict get $run failures]] == 0} {
-            foreach figure [dict keys $judged] {
-                fail "$log judges figure $bench.$figure, which the run did not print"
+            dict for {point figures} $judged {
+                foreach figure [dict keys $figures] {
+                    fail "$log judges figure $bench.$figure at $point, which the run did not print"
+                }
             }
         }
         foreach failure [dict get $run failures] {

@@ -283,6 +283,30 @@ test crossings-2.13 {configuration refused by signoff} -body {
     list $status [lindex [split [slurp [file join $where out figures.csv]] \n] 1]
 } -result {1 {fast,ota_ac,,,failed,"the deck of bench ota_ac never uses {vddio}, which this row or its corners set"}}
 
+# a row of its own at another bias source keeps its run beside the plain one, in either order
+test crossings-1.7 {a second point that a row asks for is kept, each with its rows} -body {
+    set where [folder bias]
+    configuration $where
+    set plain "step fast: settle_ns=10.977, hold_error_mv=0.5\nrow settling, met: 10.977 ns (at most 20) at fast\n"
+    set pin "step fast gleak=0: settle_ns=22.5, hold_error_mv=0.6\nrow settling_split, missed: 22.5 ns (at most 20) at fast gleak=0\n"
+    set results {}
+    foreach text [list "$plain$pin" "$pin$plain"] {
+        set step [run_log $where step fast 1 "${text}Not a sign-off.\n"]
+        lassign [crossings $where $step] status output
+        lappend results $status [lsort [split [string trim [slurp [file join $where out figures.csv]]] \n]]
+    }
+    set results
+} -result {0 {crossing,bench,figure,value,verdict,rows {fast,step gleak=0,hold_error_mv,0.6,,} {fast,step gleak=0,settle_ns,22.5,missed,settling_split} fast,step,hold_error_mv,0.5,, fast,step,settle_ns,10.977,met,settling} 0 {crossing,bench,figure,value,verdict,rows {fast,step gleak=0,hold_error_mv,0.6,,} {fast,step gleak=0,settle_ns,22.5,missed,settling_split} fast,step,hold_error_mv,0.5,, fast,step,settle_ns,10.977,met,settling}}
+
+test crossings-2.14 {the same point twice in one log} -body {
+    set where [folder samepoint]
+    configuration $where
+    set pin "step fast gleak=0: settle_ns=12.5\nrow settling, met: 12.5 ns (at most 20) at fast gleak=0\n"
+    set step [run_log $where step fast 0 "step fast: settle_ns=10.9\n$pin${pin}Not a sign-off.\n"]
+    lassign [crossings $where $step] status output
+    list $status [string match "*more than one run*" $output]
+} -result {1 1}
+
 # mismatch
 proc trim_log {where status samples low high} {
     write [file join $where trim.status] "$status\n"
