@@ -237,6 +237,7 @@ proc crossings {arguments} {
 
         # rows by the point and the figure that they judge
         set judged [dict create]
+        set points [dict create]
         foreach row [dict get $run rows] {
             set name [dict get $row row]
             if {![dict exists $row_figure $name]} {
@@ -246,8 +247,8 @@ proc crossings {arguments} {
             if {$row_bench ne $bench} {
                 fail "$log judges row $name, whose figure belongs to bench $row_bench"
             }
-            dict set judged [dict get $row where] $figure [concat [expr {[dict exists $judged [dict get $row where] $figure]
-                ? [dict get $judged [dict get $row where] $figure] : {}}] [list $row]]
+            dict lappend judged [list [dict get $row where] $figure] $row
+            dict set points [dict get $row where] 1
         }
 
         # a second run is kept only at a point of its own that a row asks for, such as another bias source
@@ -255,7 +256,7 @@ proc crossings {arguments} {
         foreach line [dict get $run lines] {
             set label [dict get $line label]
             set point [string trim "$crossing $label"]
-            if {[llength [dict get $run lines]] > 1 && ($label in $labels || ($label ne "" && ![dict exists $judged $point]))} {
+            if {[llength [dict get $run lines]] > 1 && ($label in $labels || ($label ne "" && ![dict exists $points $point]))} {
                 fail "$log holds more than one run of $bench at $crossing"
             }
             lappend labels $label
@@ -263,9 +264,9 @@ proc crossings {arguments} {
         foreach line [dict get $run lines] {
             set point [string trim "$crossing [dict get $line label]"]
             set shown [expr {[llength [dict get $run lines]] > 1 ? [string trim "$bench [dict get $line label]"] : $bench}]
-            set at_point [expr {[dict exists $judged $point] ? [dict get $judged $point] : {}}]
             foreach {figure value sigma} [dict get $line figures] {
-                set rows [expr {[dict exists $at_point $figure] ? [dict get $at_point $figure] : {}}]
+                set key [list $point $figure]
+                set rows [expr {[dict exists $judged $key] ? [dict get $judged $key] : {}}]
                 set cell [row_cell $rows]
                 set verdict ""
                 foreach row $rows {
@@ -279,15 +280,13 @@ proc crossings {arguments} {
                     lappend names [dict get $row row]
                 }
                 append csv [csv_line [list $crossing $shown $figure $value $verdict [join [lsort -unique $names] " "]]]
-                dict unset at_point $figure
+                dict unset judged $key
             }
-            dict set judged $point $at_point
         }
         if {[llength [dict get $run failures]] == 0} {
-            dict for {point figures} $judged {
-                foreach figure [dict keys $figures] {
-                    fail "$log judges figure $bench.$figure at $point, which the run did not print"
-                }
+            foreach key [dict keys $judged] {
+                lassign $key point figure
+                fail "$log judges figure $bench.$figure at $point, which the run did not print"
             }
         }
         foreach failure [dict get $run failures] {
