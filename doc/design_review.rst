@@ -415,8 +415,9 @@ Model and bias source
      - Fix
      - Covered by
    * - H1
-     - With 10 uA into the pin the model read 9.82% at ff_cold, where both settling times end on
-       sub-millivolt lobes.
-     - minor
-     - Three model extensions tried, none closer (doc/notes/model-settling-bias-source.md).
-     - Row model_agreement_pin_bias.
+     - At 85 C the model missed 10%, by 27.7% at tt and 12.5% at ff, where its two-pole loop rings
+       more than the transistors'.
+     - serious
+     - Three model extensions tried, none within 10% at every corner
+       (doc/notes/model-settling-bias-source.md).
+     - Rows model_agreement_pin_bias, model_agreement_hot.
