@@ -74,23 +74,32 @@ with only the OTA and the bias generator drawn.
      - 408.9
      - 244 a sample
    * - model
-     - 1 (loop, slewing, static and step decks, and two Icarus runs)
-     - 239.0
-     - 266.1
-     - 239
+     - 4 (both bias sources at 27 C and at 85 C), each with loop, slewing, static and step decks and two
+       Icarus runs
+     - 1069.9
+     - 239.0 (1 run)
+     - 267
+
+``model`` was timed again on commit ad28bdb, alone on the machine, after the rows with the whole 10 uA
+of ibias into the pin and at 85 C were added. Its previous figure is that of commit 7c28f3f, when it ran
+one point at tt. The other figures are those of the timing of 7c28f3f. No circuit has changed since, and
+the bench decks changed only in the element beside the ibias source, now a conductance of the same
+1 uS, so they were not timed again.
 
 ``trim`` takes about 19% longer a sample than before. The extracted trim DAC and sampler add their
 wiring capacitance to every one of its ngspice sessions, and that was not split further. The other
 transient benches moved by less than 10% either way.
 
 The leaves' own configurations run their block benches on the extracted cells in seconds. In the CI run
-below, the specification check of signoff/sampler.toml took 2 s, cmfb.toml 12 s, trim_dac.toml 5 s with
-its 20 mismatch samples, and level_shifter.toml 6 s, each with about 5 s of DRC, LVS and extraction
+below, the specification check of signoff/sampler.toml took 2 s, cmfb.toml 22 s, trim_dac.toml 8 s with
+its 20 mismatch samples, and level_shifter.toml 9 s, each with about 8 s of DRC, LVS and extraction
 besides.
 
 The CI run named in the README (``env -i PATH=... HOME= CI=true bash .ci/run`` on a clean clone of
-commit 7c28f3f, signoff on all 8 cores) took 1969 s: 1645 s for the specification rows of
-signoff/hamsa.toml, 242 s for its three faults, 66 s by their checks' own counts for the five
-configurations of drawn cells, and the rest for the package and venv checks, netlisting, drawing and the
-unit tests. That is within the 45 minutes aimed at. The run of commit e88d742, with only the OTA and the
-bias generator drawn, took 1828 s. No estimate was made here of the time on a 2-core machine.
+commit 702a581, signoff on all 8 cores) took 2798 s: 2311 s for the specification rows of
+signoff/hamsa.toml, 363 s for its three faults, and the rest for the five configurations of drawn cells,
+the package and venv checks, netlisting, drawing and the unit tests. That is about 2 minutes over the 45
+minutes aimed at. The model bench now runs at twelve points, the four corners with both bias sources and
+tt and ff at 85 C with both, against four before, and those eight runs of about 270 s each account for
+the rise from the 1969 s of commit 7c28f3f. A clean run of ad28bdb, before the rows at tt and 85 C were
+added, took 2513 s. No estimate was made here of the time on a 2-core machine.

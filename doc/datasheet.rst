@@ -146,16 +146,19 @@ corner holds are run outside CI and recorded in doc/crossings.rst.
 Characteristics
 ---------------
 
-The table is signoff's spec/table.md from ``bash .ci/run`` on a clean clone of commit 7c28f3f
-(2026-12-25), with an empty HOME and the system's python3. Each row is the worst over the corners named in
+The table is signoff's spec/table.md from ``bash .ci/run`` on a clean clone of commit 702a581
+(2026-12-26), with an empty HOME and the system's python3. Each row is the worst over the corners named in
 Operating conditions. Every bench holds only drawn cells: the six leaves are simulated from their
 extracted netlists (capacitance only) and the kit's phase buffers from the kit's own layout, so every
 status is signoff's "met" or "missed" on the extracted netlists. The model rows compare the model with
-those transistors. The rows after the noise, power and model rows are the project's own, derived in
-doc/design_review.rst. Every row is met but two: the sampled noise, which is out of reach with the
-specified topology within 3.5 mW, and the model's agreement within 5% (met at tt and ss_hot, 9.1% at
-ss_cold and 7.3% at ff_cold), both open in signoff/pending. The offset before trim, a stretch row that
-gates nothing, is met by CI's 20 samples.
+those transistors. They feed ibias as the macro benches do, 10 uA beside 1 Mohm, except where the point
+says gleak=0, which is the whole 10 uA into the pin (gleak=1e-06 is the 1 Mohm source again). The rows
+after the noise, power and model rows are the project's own, derived in doc/design_review.rst. Every row
+is met but three, all open in signoff/pending: the sampled noise, which is out of reach with the
+specified topology within 3.5 mW, the model's agreement within 5% (met at tt and ss_hot, 9.1% at ss_cold
+and 7.3% at ff_cold), and the model's agreement at 85 C (27.7% at tt with the 1 Mohm source, 4.5% with
+the whole 10 uA into the pin, and 11.8% and 12.5% at ff for the two sources). The offset before trim,
+a stretch row that gates nothing, is met by CI's 20 samples.
 
 .. list-table::
    :header-rows: 1
@@ -329,6 +332,18 @@ gates nothing, is met by CI's 20 samples.
      - %
      - ss_cold
      - missed
+   * - Model's settling time to 0.1% against the transistors', same corner, ibias an ideal 10 uA into the pin
+     - at most 10
+     - 9.816
+     - %
+     - ff_cold gleak=0
+     - met
+   * - Model's settling time to 0.1% against the transistors', typical and fast at 85 C, both bias sources
+     - at most 10
+     - 27.698
+     - %
+     - tt gleak=1e-06 temp=85
+     - missed
    * - Differential output per output common mode in hold, 1 MHz; 100 mV gives under 1/8 of a 10-bit step
      - at most -61
      - -85.376
@@ -371,7 +386,6 @@ gates nothing, is met by CI's 20 samples.
      - mV
      - tt sample 3
      - met
-
 
 Curves
 ------
@@ -461,7 +475,10 @@ The settling time of both is measured as the step bench measures it, from the 50
 last time in holds 3 to 5 that the output is 0.8 mV or more from the sampled input. The bench also
 prints the settling time of the same two-pole loop without a slew limit (two_pole_settle_ns).
 
-The model bench's figures in the same CI run:
+The model bench's figures in the same CI run. The parameters and the first settling rows are those with
+the macro benches' bias source, 10 uA beside 1 Mohm. The last three rows repeat the comparison with the
+whole 10 uA into the pin, where each parameter is taken again at that bias (crossover 2.1 to 2.9% higher,
+phase margin 0.75 to 1.03 deg more):
 
 .. list-table::
    :header-rows: 1
@@ -532,18 +549,41 @@ The model bench's figures in the same CI run:
      - 0.87
      - 9.12
      - 7.25
+   * - Settling, transistors, ns, 10 uA into the pin
+     - 8.86
+     - 11.14
+     - 11.15
+     - 8.05
+   * - Settling, model, ns, 10 uA into the pin
+     - 8.68
+     - 10.74
+     - 10.68
+     - 8.84
+   * - settle_error_pct (model_agreement_pin_bias)
+     - 2.02
+     - 3.61
+     - 4.25
+     - 9.82
 
-The model does not carry the transistors' overshoot after slewing. The transistors slew until the output
-is close to its final value and then overshoot by 30 to 50 mV, while the model leaves slewing about
-0.25 V before the end and lands more softly. Each clamp mirror's reset is gated by its own folding node,
-so the current that the clamps recycle into o1 ends with the slewing (doc/notes/recycled-injection-tail.md),
-and at tt and ss_hot the model settles within 2% of the transistors. At ss_cold and ff_cold the opposite
-folding node swings about 0.18 V above its rest level after the overshoot and takes about 4 ns to return,
-which the two-pole model cannot show, so the model is 7.3 to 9.1% off there, within the specification's
-10% but not within the project's 5% (row model_agreement_close, listed in signoff/pending). With the
-sampler's wiring resistance extracted as well, ss_cold reached 10.13%
-(doc/notes/model-agreement-sampler-resistance.md). The model has
-no static nonlinearity, no noise and no charge injection, and its trim steps are exactly equal.
+The model's settling agrees with the transistors' through two errors that offset each other. The
+transistors slew until the output is close to its final value, overshoot by 30 to 56 mV (5 to 7 mV at
+ss_hot) and recover. The model leaves slewing about 0.25 V before the end and lands softly, with an
+overshoot of its own of at most 16 mV at the corners. At tt and ss_hot the two settling times lie within
+4% of each other. At ss_cold and ff_cold they lie up to 9.8% apart, within the specification's 10% but
+not within the project's 5% (row model_agreement_close, listed in signoff/pending). At ff_cold both
+figures end on a sub-millivolt lobe. The transistors' falling steps end on an undershoot after the
+overshoot, which their 0.56 mV held error puts just outside the band, and the model ends on the ring of
+its two-pole loop. A 4% change of bias current moves the transistors' figure there by 0.7 ns, so the
+model rows are judged with both bias sources: 10 uA beside 1 Mohm, as the macro benches feed ibias (about
+9.6 uA reach the pin at ff_cold), and the whole 10 uA into the pin (row model_agreement_pin_bias). At 85
+C the model misses the specification's 10%, because its two-pole loop rings more than the transistors'
+closed loop: at ff with 1.32 V and 3.6 V by 11.8% and 12.5% for the two sources, and at tt by 27.7% with
+the 1 Mohm source, where its falling step ends 0.02 mV outside the band (4.5% with the whole 10 uA into
+the pin). These cases are the row model_agreement_hot, listed in signoff/pending. Three extensions of the
+model that follow the recovery after slewing were tried, and none stayed within 10% at the four corners
+as the present model does (doc/notes/model-settling-bias-source.md). With the sampler's wiring resistance
+extracted as well, ss_cold reached 10.13% (doc/notes/model-agreement-sampler-resistance.md). The model
+has no static nonlinearity, no noise and no charge injection, and its trim steps are exactly equal.
 
 The self-checking testbench model/hamsa_tb.sv runs in ``make test``. It checks that both outputs are
 defined from time zero, that each held value lies within the gain error of its sample, that codes 15 and

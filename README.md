@@ -40,7 +40,7 @@ both outputs are driven. The core runs from
 
 ## Results
 
-The tables are signoff's spec/table.md from `bash .ci/run` on a clean clone of this repository (2026-12-25, commit 7c28f3f), run as `env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin HOME= CI=true bash .ci/run`, so with an empty HOME and the system's python3. The run took 1969 s on 8 cores. Every bench simulates all six leaves from their extracted netlists (capacitance only) and the kit's phase buffers from the kit's layout, so every row's status reads "met" or "missed" without "on the schematic". The noise row is out of reach with the specified topology within 3.5 mW, as the lock records, and the offset before trim is a stretch row. The rows after the locked ones are the project's own: the hot and fast-hot cases of design review D1, the output common mode of D3, the first-stage common-mode loop of D5, the previous sample at the start of hold of R3, the I/O rail's power share, the model's agreement within 5% of G5, the rejection rows of G3, the common-mode error over mismatch of G2, the trimmed offset held at 0 and 85 C of G1 and the trim reading one period later of G4. Their limits are derived in doc/design_review.rst. signoff ended the run SIGNOFF OPEN, with the noise row and model_agreement_close open, both listed in signoff/pending, and all three planted circuit faults were caught.
+The tables are signoff's spec/table.md from `bash .ci/run` on a clean clone of this repository (2026-12-26, commit 702a581), run as `env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin HOME= CI=true bash .ci/run`, so with an empty HOME and the system's python3. The run took 2798 s on 8 cores, about 2 minutes over the 45 minutes aimed at (doc/cpu_time.rst). Every bench simulates all six leaves from their extracted netlists (capacitance only) and the kit's phase buffers from the kit's layout, so every row's status reads "met" or "missed" without "on the schematic". The noise row is out of reach with the specified topology within 3.5 mW, as the lock records, and the offset before trim is a stretch row. The rows after the locked ones are the project's own: the hot and fast-hot cases of design review D1, the output common mode of D3, the first-stage common-mode loop of D5, the previous sample at the start of hold of R3, the I/O rail's power share, the model's agreement within 5% of G5 and its agreement with the whole 10 uA of ibias into the pin and at 85 C on typical and fast process (H1), the rejection rows of G3, the common-mode error over mismatch of G2, the trimmed offset held at 0 and 85 C of G1 and the trim reading one period later of G4. Their limits are derived in doc/design_review.rst. The model rows feed ibias as the macro benches do, 10 uA beside 1 Mohm, except at the points marked gleak=0, which take the whole 10 uA into the pin. signoff ended the run SIGNOFF OPEN, with the noise row, model_agreement_close and model_agreement_hot open, all three listed in signoff/pending, and all three planted circuit faults were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -71,6 +71,8 @@ The tables are signoff's spec/table.md from `bash .ci/run` on a clean clone of t
 | Output at the 50% point of phi2 against the previous sample | at most 20 | 15.918 | mV | ff_cold | 12.595 | 15.918 | met |
 | Power from vddio while stepping at 20 MS/s, level shifters and hv switch gates | at most 200 | 136.24 | uW | ff_cold | 90.819 | 136.24 | met |
 | Model's settling time to 0.1% against the transistors', same corner, within half the specification's margin | at most 5 | 9.1238 | % | ss_cold | 0.0021865 | 9.1238 | missed |
+| Model's settling time to 0.1% against the transistors', same corner, ibias an ideal 10 uA into the pin | at most 10 | 9.816 | % | ff_cold gleak=0 | 2.0151 | 9.816 | met |
+| Model's settling time to 0.1% against the transistors', typical and fast at 85 C, both bias sources | at most 10 | 27.698 | % | tt gleak=1e-06 temp=85 | 4.5228 | 27.698 | missed |
 | Differential output per output common mode in hold, 1 MHz; 100 mV gives under 1/8 of a 10-bit step | at most -61 | -85.376 | dB | ss_hot | -86.693 | -85.376 | met |
 | Differential output per vdd ripple in hold, 1 MHz; 120 mV gives under 1/8 of a 10-bit step | at most -62 | -74.283 | dB | ss_cold | -75.183 | -74.283 | met |
 | Differential output per vddio ripple in hold, 1 MHz; 300 mV gives under 1/8 of a 10-bit step | at most -70 | -116.84 | dB | ff_cold | -118.56 | -116.84 | met |
@@ -191,8 +193,8 @@ at the typical corner.
 `bash .ci/run` installs what the tests need and calls `make test`.
 
 Longer runs stay outside CI and record their figures, failures too. `make crossings` runs the step,
-loop and AC benches and every block bench at the crossings of the specified ranges and writes
-doc/crossings.rst. `make mismatch` runs the trim bench over 50 mismatch samples with a seed other than CI's
+loop and AC benches and every block bench at the crossings of the specified ranges, and the model bench
+at ff, 85 C with the highest supplies, and writes doc/crossings.rst. `make mismatch` runs the trim bench over 50 mismatch samples with a seed other than CI's
 and writes doc/mismatch.rst. `make model-runs` runs the model's trim search over 1000 offsets and its long
 spectra and writes doc/model_runs.rst. `make plots` draws the datasheet's curves. `make blocks` runs the
 block benches at typical.
