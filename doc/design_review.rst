@@ -415,7 +415,7 @@ Model and bias source
      - Fix
      - Covered by
    * - H1
-     - At 85 C the model missed 10%, by 27.7% at tt and 12.5% at ff, where its two-pole loop rings
+     - At 85 C the model read 27.7% at tt and 12.5% at ff against 10%, where its two-pole loop rings
        more than the transistors'.
      - serious
      - Three model extensions tried, none within 10% at every corner
